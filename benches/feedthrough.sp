@@ -1,0 +1,47 @@
+* hold-mode feedthrough, 1 Vpp differential at 47 MHz
+
+.include ../top/shroudhold.spice
+.include harness.inc
+.include saves.inc
+
+* tone with a zero crossing at the last hold edge (105 ns)
+.param fin=47e6 amp=0.25 vcm=1.6 thold=105n
+VSP srcp 0 sin({vcm} {amp} {fin} 0 0 {-360*fin*thold})
+VSN srcn 0 sin({vcm} {-amp} {fin} 0 0 {-360*fin*thold})
+
+* eleven clock periods from track, then held from 105 ns
+* The pulse source rests in track, so a ramp in series cancels its last rising edge.
+VCK srck ck2 pulse({vclk} 0 5n 50p 50p 4.95n 10n 11)
+VCK2 ck2 0 pwl(0 0 110n 0 110.05n {-vclk})
+VCKB srckb ckb2 pulse(0 {vclk} 5n 50p 50p 4.95n 10n 11)
+VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {vclk})
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 150n
+.endc
+
+.include probes.inc
+
+.control
+* replica mid-nodes, tracking and holding
+meas tran mid_p1a_track_v avg v(xdut.xcore.rp1a) from=91n to=94.9n
+meas tran mid_p1b_track_v avg v(xdut.xcore.rp1b) from=91n to=94.9n
+meas tran mid_p1a_hold_v avg v(xdut.xcore.rp1a) from=106n to=148n
+meas tran mid_p1b_hold_v avg v(xdut.xcore.rp1b) from=106n to=148n
+meas tran mid_n1a_hold_v avg v(xdut.xcore.rn1a) from=106n to=148n
+meas tran mid_n1b_hold_v avg v(xdut.xcore.rn1b) from=106n to=148n
+
+* waveforms for the post
+let clk = v(clk)
+let outp = v(voutp)
+let outn = v(voutn)
+let inp = v(vinp)
+let inn = v(vinn)
+let vbe_q5p = v(xdut.xcore.b5p)-v(xdut.hp)
+let vbe_q5n = v(xdut.xcore.b5n)-v(xdut.hn)
+wrdata feedthrough.txt clk outp outn inp inn vbe_q5p vbe_q5n $probelist
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* device stress in clocked operation, full scale and twice full scale
+
+.include ../top/shroudhold.spice
+.include harness.inc
+.include saves.inc
+
+.param fin=10.9375e6 amp=0.25 vcm=1.6
+VSP srcp 0 sin({vcm} {amp} {fin})
+VSN srcn 0 sin({vcm} {-amp} {fin})
+VCK srck 0 pulse({vclk} 0 5n 50p 50p 4.95n 10n)
+VCKB srckb 0 pulse(0 {vclk} 5n 50p 50p 4.95n 10n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 300n
+.endc
+
+.include probes.inc
+
+.control
+let clk = v(clk)
+wrdata stress.txt clk $probelist
+
+* rerun at twice full scale, the motor-drive fault case
+alterparam amp=0.5
+reset
+tran 10p 300n
+.endc
+
+.include probes.inc
+
+.control
+let clk = v(clk)
+wrdata stress_x2.txt clk $probelist
+.endc
+
+.end

@@ -1,0 +1,88 @@
+Design review of the plan
+=========================
+
+The plan of shroudhold was reviewed before design work by readers who had no part in it and
+worked concrete cases by hand. A second set of cases was raised later against the same plan.
+Each fault that held is listed below with the fix taken and the bench, figure or test that
+covers it. Figures quoted elsewhere come from the benches named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Input pair third harmonic at -59 dBc (-54 dBc cold) with I0·R_E = 1.0 V
+     - serious
+     - I0·R_E = 1.35 V (4.5 mA, 300 ohm), tails flat in I·R
+     - ``record.sfdr_db`` at every corner; ``inbuf.hd3_dbc`` (design bench)
+   * - DR-2
+     - Two-junction replica strings conduct in track and compress the other side
+     - serious
+     - Four junctions in series, collector on base, six strings in parallel
+     - ``stress.replica_max_v``; ``record.sfdr_db`` at the fast corner
+   * - DR-3
+     - Self-heating tails of Q5 and the output followers break acquisition
+     - serious
+     - Q5 collector on node A, Q5 at Nx=8, output followers split into eight Nx=8 devices
+     - ``acquire.t_acq_ns`` against the value after 100 ns of tracking
+   * - DR-4
+     - A PTAT reference moves every I·R level by -22 % to +33 %
+     - serious
+     - th_bias adds a Vbe/R share, I·rppd flat within 0.6 %; clock levels from replicas of A
+     - ``bias.ir_spread_pct`` (row ``bias_flat``); ``stress.vbc_max_v``, ``stress.off_be_max_v``
+   * - DR-5
+     - A 213 ns static hold droops the hold node out of its hold state
+     - serious
+     - Clock stopped for 42.6 ns from a tone zero crossing, fit of offset, ramp and tone
+     - ``feedthrough.atten_db``, ``q5_off_margin_v``, ``sink_headroom_v``; the -80 dB read-back test
+   * - DR-6
+     - A mid-node resistor in the replica string removes the cancellation
+     - serious
+     - No resistor; mid-node levels printed
+     - ``feedthrough.mid_*_v``
+   * - DR-7
+     - Bootstrapping Q5's collector breaks the 3.1 V stack
+     - serious
+     - Q5 collector returned to node A
+     - ``stress.headroom_min_v`` at both supply ends
+   * - DR-8
+     - Q6 off in track sees 2.1 V; twice full scale takes Q5 to about 2 V
+     - moderate
+     - Q6 is an sg13_hv_nmos; Q7 is an npn13G2v; the over-range case is printed
+     - ``stress.vce_max_v``, ``stress.vce_max_hv_v``, ``stress.x2_*``
+   * - DR-9
+     - Noise target of 200 uV cannot close
+     - moderate
+     - Target 300 uV; track bandwidth set by the load resistor, as Rs is gone
+     - pending: the ``.noise`` estimate belongs to the model
+   * - DR-10
+     - The buffer inverts
+     - moderate
+     - AP is the collector side of the VINN device
+     - ``record.gain`` (row ``gain``, sign checked); the swapped-edge test
+   * - SR-1
+     - A clock stopped low leaves Q5 at about 1.8 V once the hold node droops
+     - serious
+     - th_clkshift selects track when both clock inputs are low; a stopped clock must rest
+       with CLK high or both inputs low
+     - ``stopped_low.vce_max_v`` (row ``stopped_low``); ``stopped_hold.vce_max_v`` is pending
+   * - SR-2
+     - Charging heat of the two Q5 leaves about 1 mV differential at 4 ns
+     - serious
+     - Q5 at Nx=8 with the replicas scaled to match
+     - ``acquire.t_acq_ns``
+   * - SR-3
+     - The track time constant includes the buffer load, about 0.62 ns, so acquisition takes 5 ns
+     - serious
+     - Rs removed, load resistors 150 ohm, steering tails 1.2 mA
+     - ``acquire.t_acq_ns``
+   * - SR-4
+     - The 0.45 V off rule lets Q5 and Q7 forward bias in hold, against the requirement
+     - serious
+     - I_sw·R_B = 1.55 V, Q6 an sg13_hv_nmos, SAMP low under the tail
+     - ``stress.off_be_max_v`` (row ``off_reverse``)

@@ -1,0 +1,5 @@
+# Measurement errors
+
+
+class MeasurementError(Exception):
+    """A waveform that cannot give the figure asked of it."""

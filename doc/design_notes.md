@@ -1,0 +1,47 @@
+# Design notes
+
+Each note records a design failure met while the first cut was built: what failed, the cause and the fix. Figures come from the transistor schematic at the typical corner unless a note says otherwise. Runs made with stand-ins for blocks that were not yet written say so.
+
+## Replica strings of three loaded B5 in track
+
+The acquire bench (with an ideal-source stand-in for th_inbuf) showed a differential error of 3 mV at 4 ns that decayed over about 20 ns. The error sat across R_B: the replica strings of three junctions ran at up to 0.55 V a junction in track and drew about 1 uA from the opposite B5 through R_B. The strings now have four junctions, which keeps each near 0.35 V in the steady track state.
+
+## Feedthrough null moved with every change of Q5
+
+The null is set by the ratio of the replica network to Q5's base-emitter capacitance, less the substrate capacitance of the mid-nodes. Three strings of three Nx=3 devices nulled an Nx=2 Q5 (99 dB at tt with ideal drive). Four strings of four needed an effective Nx of 7.7 against an Nx=4 Q5. The final core has an Nx=8 Q5 and six strings of four Nx=10 devices. A sweep of the string count at the typical corner (feedthrough bench, whole circuit) gave 90.3 dB for six strings, 75.8 dB with a seventh Nx=1 string and 68.5 dB with a seventh Nx=2 string.
+
+## Reversed replica strings did not cancel
+
+Turning the strings round (emitter toward B5) takes their collector-substrate capacitance off B5 and reverse biases them in track. With five junctions in series the mid-node substrate capacitance formed a ladder that attenuated the coupling so much that six to eight Nx=10 strings gave only 45 to 51 dB. The strings keep the base toward B5.
+
+## Q7 exceeded 1.5 V in hold
+
+With Q7 an npn13G2, the record bench showed 1.65 V collector-emitter in the steady hold and 1.96 V at the track edge. Off in hold, Q7 stands off the held level minus a tail that follows B5, which the 1.55 V drop of R_B pushes low. Q7 is now an npn13G2v (2.0 V limit), printed as `vce_max_hv_v`.
+
+## HOLD edge too slow, tail lost both devices
+
+HOLD was first driven through a level diode, like SAMP. The Q6 gates made it rise in about 1 ns, so SAMP fell before HOLD rose and the tail collapsed to 0.4 V, which put Q7 at 1.96 V. HOLD is now driven by an sg13_hv_nmos source follower with a weak 0.4 mA sink. It rises fast at the hold edge and falls slowly at the track edge, so Q6 and Q7 overlap in both transitions.
+
+## Clock shifter tail in triode at the slow corner
+
+With 20 um thin-oxide pair devices and 20 um cascodes, the clock shifter's tail sat at 0.08 V at the slow corner and the swing collapsed. The pair is 60 um and the cascodes 80 um wide. The cascode gate sits 1.6 V under VCC so that the thin-oxide pair keeps its drain headroom at both supply ends.
+
+## Acquisition time constant
+
+With the plan's 300 ohm series resistor and 260 ohm loads the track time constant was about 0.5 ns and the first full-circuit step took 8.4 ns to settle within 0.5 mV. The hold capacitor charges through the buffer load, because Q5's collector and base both return to node A. The series resistor is gone, the loads are 150 ohm (degeneration 300 ohm, tails 4.5 mA) and the steering tails carry 1.2 mA, with R_B at 1.29 kohm.
+
+## Thermal tails at 4 ns
+
+After the time constant was fixed, a falling step still left 0.6 to 0.8 mV at 4 ns. Runs with self-heating switched off one block at a time showed that the output followers (four Nx=4 devices a side) gave about 0.45 mV and Q5 (Nx=4) about 0.35 mV, while the input pair and Q7 gave nothing measurable. The followers are now eight Nx=8 devices a side and Q5 is Nx=8.
+
+## Offset sources at node A raised the third harmonic
+
+With the sg13_hv_pmos offset sources on node A, the buffer's HD3 was -56.6 dBc at tt, because at the output crest they keep only 0.35 V. They now feed the pair collectors, where they stay saturated, and HD3 is -67.8 dBc. Beyond about 1.6 times full scale a cascode turns off and the source would pull the pair collector up, so an Nx=1 clamp diode per side holds it one Vbe above the base.
+
+## Operating point failed at some corners
+
+ngspice's operating point of the whole circuit failed at some corners and conditions with "The temperature limiting function received NaN" and the reference at zero current. Three measures together made it converge at every case tried: self-heating is switched off in the devices that carry no current (the 48 replica devices and the buffer's clamp diodes), the benches give `.nodeset` guesses for the reference and the signal nodes, and every run sets `rshunt=1e9`. That shunt puts 1 Gohm from every node to ground. It carries at most 3.5 nA, against microamps of base current on the hold node, but it sets the DC level of the replica mid-nodes in place of junction leakage.
+
+## Reference loop probe read a false peak
+
+An early loop-gain probe in the bias_loop bench had the sign of the current-injection ratio wrong and showed a peak above 100 MHz. The formula was checked on a loop with a known gain of 3, and the 3 pF capacitor added for the false peak was removed.
