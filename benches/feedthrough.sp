@@ -4,10 +4,10 @@
 .include harness.inc
 .include saves.inc
 
-* tone with a zero crossing at the last hold edge (105 ns)
+* mid-scale for the operating point, then a tone that crosses zero at the last hold edge (105 ns)
 .param fin=47e6 amp=0.25 vcm=1.6 thold=105n
-VSP srcp 0 sin({vcm} {amp} {fin} 0 0 {-360*fin*thold})
-VSN srcn 0 sin({vcm} {-amp} {fin} 0 0 {-360*fin*thold})
+VSP srcp 0 sin({vcm} {amp} {fin} {thold-4/fin})
+VSN srcn 0 sin({vcm} {-amp} {fin} {thold-4/fin})
 
 * eleven clock periods from track, then held from 105 ns
 * The pulse source rests in track, so a ramp in series cancels its last rising edge.

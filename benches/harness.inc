@@ -22,3 +22,4 @@ RCKB srckb clkb 50
 * They start Newton near the powered state, because from ngspice's own guess the reference can
 * settle at zero current, where the kit's self-heating models stall.
 .include nodeset.inc
+.nodeset v(voutp)={vdd-2.15} v(voutn)={vdd-2.15} v(lp)={vdd-2.15} v(ln)={vdd-2.15}

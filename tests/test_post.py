@@ -642,7 +642,7 @@ def test_stress_figures(tmp_path, reverse):
         assert f"# x2_{figure}: {device}" in stderr
 
 
-@pytest.mark.parametrize("group", ["vce_", "vcehv_", "head_", "vbc_", "offh_", "offt_", "rep_"])
+@pytest.mark.parametrize("group", ["vce_", "vcehv_", "head_", "vbc_", "rep_"])
 def test_stress_refuses_missing_group(tmp_path, group):
     print(f"stress: no {group} column in stress_x2.txt")
     stress_bench(tmp_path)
@@ -650,6 +650,26 @@ def test_stress_refuses_missing_group(tmp_path, group):
     result = run_post(tmp_path, "stress")
     refused(result)
     assert f"stress_x2.txt: no column starting with '{group}'" in result[3]
+
+
+@pytest.mark.parametrize("group, kept", [("offh_", "offt_"), ("offt_", "offh_")])
+def test_stress_judges_one_off_group(tmp_path, group, kept):
+    print(f"stress: no {group} column, off devices judged from {kept} alone")
+    stress_bench(tmp_path)
+    stress_bench(tmp_path, name="stress_x2", scale=1.3, drop=group)
+    code, figures, _, stderr = run_post(tmp_path, "stress")
+    assert code == 0, stderr
+    assert f"# x2_off_be_max_v: {kept}" in stderr
+    assert figures["x2_off_reverse_v"] == pytest.approx(-figures["x2_off_be_max_v"])
+
+
+def test_stress_refuses_no_off_group(tmp_path):
+    print("stress: neither offh_ nor offt_ columns in stress_x2.txt")
+    stress_bench(tmp_path)
+    stress_bench(tmp_path, name="stress_x2", scale=1.3, drop=("offh_", "offt_"))
+    result = run_post(tmp_path, "stress")
+    refused(result)
+    assert "stress_x2.txt: no column starts with offh_ or offt_" in result[3]
 
 
 def test_stress_refuses_missing_second_file(tmp_path):
@@ -746,3 +766,30 @@ def test_unknown_subcommand_prints_no_figure(tmp_path):
     status, figures, stdout, stderr = run_module(tmp_path, "spectrum")
     print(f"  exit {status}")
     assert status != 0 and stdout == "" and "invalid choice" in stderr
+
+
+# Device voltages of a bench with no other figure
+
+
+@pytest.mark.parametrize("order", [("vce_a", "vce_b"), ("vce_b", "vce_a")])
+def test_vce_picks_worst_after_start(tmp_path, order):
+    print(f"vce: two devices in the order {order}, a spike before --start")
+    time = uneven_time(3e-6, 9)[::40]
+    late = (time > 1.5e-6).astype(float)
+    columns = {"time": time, "clk": np.zeros_like(time)}
+    columns[order[0]] = 1.0 + 0.3 * late
+    columns[order[1]] = 1.1 + 0.1 * late + 2.0 * np.exp(-(((time - 1e-6) / 20e-9) ** 2))
+    columns["vcehv_c"] = 1.6 + 0 * time
+    write_bench(tmp_path, "stopped_low", columns)
+    code, figures, _, stderr = run_post(tmp_path, "vce", "--bench", "stopped_low", "--start", "1.5e-6")
+    assert code == 0, stderr
+    assert figures["vce_max_v"] == pytest.approx(1.3, abs=1e-6)
+    assert f"# vce_max_v: {order[0]}" in stderr
+    assert figures["vce_max_hv_v"] == pytest.approx(1.6)
+
+
+def test_vce_refuses_bench_without_devices(tmp_path):
+    print("vce: no vce_ column")
+    time = uneven_time(3e-6, 9)[::40]
+    write_bench(tmp_path, "stopped_low", {"time": time, "clk": np.zeros_like(time)})
+    refused(run_post(tmp_path, "vce", "--bench", "stopped_low", "--start", "1.5e-6"))
