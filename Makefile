@@ -3,11 +3,12 @@
 CONFIG := signoff/shroudhold.toml
 PYTHON ?= python3
 
-.PHONY: tt corners mc blocks test pytest signoff
+.PHONY: tt corners mc blocks nodesets test pytest signoff
 
 # whole track-and-hold at typical: full-scale step and the 64-sample record
 tt:
-	signoff sim $(CONFIG) acquire record --corner tt | tee build/tt.log
+	mkdir -p build
+	signoff sim $(CONFIG) acquire record --corner tt > build/tt.log 2>&1 || { cat build/tt.log; exit 1; }
 	$(PYTHON) -m shroudhold.table build/tt.log
 
 # the same benches over process, supply and temperature
@@ -21,6 +22,11 @@ mc:
 # design benches of the single blocks
 blocks:
 	signoff sim $(CONFIG) inbuf bias bias_loop startup --corner tt,slow,fast
+
+# operating-point guesses of the benches, from the tt operating point
+nodesets:
+	signoff sim $(CONFIG) operating_point --corner tt
+	$(PYTHON) scripts/nodesets.py build/signoff/shroudhold.sim.operating_point/spec/operating_point/tt/operating_point.txt benches/nodeset.inc
 
 # unit tests, then every signoff configuration
 test: pytest signoff

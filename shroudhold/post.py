@@ -377,8 +377,8 @@ def stress_figures(args, data, prefix, report):
     rising, falling = clock.crossings(time, data["clk"])
 
     # Bound the phases in which each off device is judged
-    holds = phase_windows(*phases_to_end(falling, rising, time[-1]), EDGE_SETTLE, args.start, time[-1])
-    tracks = phase_windows(*phases_to_end(rising, falling, time[-1]), EDGE_SETTLE, args.start, time[-1])
+    holds = phase_windows(*phases_to_end(falling, rising, time[-1]), args.settle, args.start, time[-1])
+    tracks = phase_windows(*phases_to_end(rising, falling, time[-1]), args.settle, args.start, time[-1])
 
     for figure, prefixes, kind in STRESS_GROUPS:
         if kind == "off":
@@ -445,7 +445,9 @@ def parser():
     sub.add_argument("--hold", type=float, default=5e-9, help="hold time the slope is scaled to (s)")
 
     command("pedestal", pedestal, "differential hold step of the last hold")
-    command("stress", stress, "device voltages at full scale and twice full scale")
+    sub = command("stress", stress, "device voltages at full scale and twice full scale")
+    # The switch settles about 1 ns after the clock input edge, behind the level shifter's delay
+    sub.add_argument("--settle", type=float, default=1.0e-9, help="off devices judged from this long after each edge (s)")
 
     sub = command("vce", device_stress, "largest collector-emitter voltages of a bench")
     sub.add_argument("--bench", required=True, help="file to read, without .txt")

@@ -40,8 +40,27 @@ With the sg13_hv_pmos offset sources on node A, the buffer's HD3 was -56.6 dBc a
 
 ## Operating point failed at some corners
 
-ngspice's operating point of the whole circuit failed at some corners and conditions with "The temperature limiting function received NaN" and the reference at zero current. Three measures together made it converge at every case tried: self-heating is switched off in the devices that carry no current (the 48 replica devices and the buffer's clamp diodes), the benches give `.nodeset` guesses for the reference and the signal nodes, and every run sets `rshunt=1e9`. That shunt puts 1 Gohm from every node to ground. It carries at most 3.5 nA, against microamps of base current on the hold node, but it sets the DC level of the replica mid-nodes in place of junction leakage.
+ngspice's operating point of the whole circuit failed at many corners and conditions with "The temperature limiting function received NaN", with the reference at zero current. Four measures together made it converge in every bench at every corner except the droop bench at 125 C with tt and ss devices:
+
+- Self-heating is switched off in the devices that carry no current (the 48 replica devices and the buffer's clamp diodes).
+- `benches/nodeset.inc`, written by `scripts/nodesets.py` from the tt operating point, gives a guess for every block node, and the harness adds the output nodes. Without a guess for VOUTP and VOUTN the output followers start with 2 V across their junctions.
+- Every bench starts at mid-scale with the clock in track, the state of those guesses.
+- Every run sets `gmin=1e-10 rshunt=1e12 noopiter`. The shunt puts 1 Tohm from every node to ground. It carries a few picoamps, but that sets the DC level of the replica mid-nodes in place of junction leakage. A 10 Gohm shunt converged more often, but it biased the replica strings forward and slowed acquisition at tt from 3.4 ns to 14.8 ns, so it was not kept.
+
+## Off junctions read forward at the clock edges
+
+The stress bench first judged the off Q5 and Q7 from 0.3 ns after each clock input edge and read 0.22 to 0.32 V forward. That window still held the switching transient, because the clock shifter delays SAMP and HOLD by about 0.3 ns and SAMP falls over another 0.5 ns. From 1 ns after the edge the steady hold state shows both devices reverse biased at every corner (Q7 by 0.11 V at the fast corner), and the window now starts there.
 
 ## Reference loop probe read a false peak
 
 An early loop-gain probe in the bias_loop bench had the sign of the current-injection ratio wrong and showed a peak above 100 MHz. The formula was checked on a loop with a known gain of 3, and the 3 pF capacitor added for the false peak was removed.
+
+## Open items of the first cut
+
+These were seen in the corner runs and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
+
+- The on-device base-collector forward voltage reaches 0.32 to 0.34 V at tt and fast (the plan allows 0.3 V, 0.4 V at -40 C).
+- The replica junctions reach 0.66 V forward at the slow corner in track, which leaves 0.31 V to conduction against the plan's 0.45 V.
+- The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
+- Acquisition takes 4.51 ns at the slow corner, where the rppd loads and the hold capacitors are at their high ends.
+- A clock stopped in hold leaves Q5 at 1.7 to 2.0 V once the hold node droops onto it.
