@@ -31,7 +31,7 @@ Figures are from the transistor schematics with estimated wire loads (nothing is
 |---|---|---|---|---|---|
 | feedthrough, 47 MHz (dB) | at least 60 | 78.6 | 77.5 | 79.9 | met on the schematic, extraction pending |
 | acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.41 | 4.51 | 2.83 | missed at slow |
-| pedestal, 3 sigma (mV) | within 2 | PEDTT | PEDSLOW | PEDFAST | PEDSTATUS |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | 0.70, 2.54 | 0.83, 2.65 | 0.49, 2.00 | missed; 21, 24 and 4 of 30 samples ran |
 | SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 70.7 | 64.7 | met |
 | droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.19 / not run | 0.21 / not run | 0.16 / 0.15 | not run at 125 C for tt and slow |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.31 / 1.31 | 1.36 / 1.37 | 1.22 / 1.22 | met |

@@ -2,13 +2,28 @@
 
 Each note records a design failure met while the first cut was built: what failed, the cause and the fix. Figures come from the transistor schematic at the typical corner unless a note says otherwise. Runs made with stand-ins for blocks that were not yet written say so.
 
+## Departures from the plan
+
+The first cut keeps the plan's five blocks, ports and signal path. Where the sizes or devices differ, the reason is a failure recorded below or one of these choices:
+
+| block | plan | built | reason |
+|---|---|---|---|
+| th_inbuf | 2.5 mA tails, 520 ohm, 260 ohm loads | 4.5 mA, 300 ohm, 150 ohm | the hold capacitor charges through the load |
+| th_inbuf | offset sources into node A | into the pair collectors, with clamp diodes | HD3 of the buffer |
+| th_core | Rs of about 300 ohm | none | track time constant |
+| th_core | I_sw 0.8 mA, R_B 1.25 kohm (1.0 V) | 1.2 mA, 1.29 kohm (1.55 V) | reverse bias of the off Q5 at -40 C, and slewing |
+| th_core | Q5 Nx=1, replicas 3 x 3 | Q5 Nx=8, replicas 6 strings of 4 Nx=10 | thermal tail, string conduction, null |
+| th_core | Q7 npn13G2 | npn13G2v | Vce in hold |
+| th_clkshift | pMOS or npn input pair | thin-oxide nMOS pair with hv cascodes, a reference gate that defaults to track, a level diode for SAMP and a MOS follower for HOLD | headroom at 3.1 V, a stopped clock driver, edge order |
+| th_outbuf | split followers | eight Nx=8 devices a side, collectors on an npn13G2v rail | thermal tail |
+
 ## Replica strings of three loaded B5 in track
 
 The acquire bench (with an ideal-source stand-in for th_inbuf) showed a differential error of 3 mV at 4 ns that decayed over about 20 ns. The error sat across R_B: the replica strings of three junctions ran at up to 0.55 V a junction in track and drew about 1 uA from the opposite B5 through R_B. The strings now have four junctions, which keeps each near 0.35 V in the steady track state.
 
 ## Feedthrough null moved with every change of Q5
 
-The null is set by the ratio of the replica network to Q5's base-emitter capacitance, less the substrate capacitance of the mid-nodes. Three strings of three Nx=3 devices nulled an Nx=2 Q5 (99 dB at tt with ideal drive). Four strings of four needed an effective Nx of 7.7 against an Nx=4 Q5. The final core has an Nx=8 Q5 and six strings of four Nx=10 devices. A sweep of the string count at the typical corner (feedthrough bench, whole circuit) gave 90.3 dB for six strings, 75.8 dB with a seventh Nx=1 string and 68.5 dB with a seventh Nx=2 string.
+The null is set by the ratio of the replica network to Q5's base-emitter capacitance, less the substrate capacitance of the mid-nodes. Three strings of three Nx=3 devices nulled an Nx=2 Q5 (99 dB at tt with ideal drive). Four strings of four needed an effective Nx of 7.7 against an Nx=4 Q5. The final core has an Nx=8 Q5 and six strings of four Nx=10 devices. A sweep of the string count at the typical corner (feedthrough bench, whole circuit) gave 90.3 dB for six strings, 75.8 dB with a seventh Nx=1 string and 68.5 dB with a seventh Nx=2 string. That sweep ran before the simulator options below were settled. With them the replica mid-nodes start from other DC levels, and the same six strings read 78.6 dB at tt, 77.5 dB at slow and 79.9 dB at fast.
 
 ## Reversed replica strings did not cancel
 
@@ -54,6 +69,10 @@ The stress bench first judged the off Q5 and Q7 from 0.3 ns after each clock inp
 ## Reference loop probe read a false peak
 
 An early loop-gain probe in the bias_loop bench had the sign of the current-injection ratio wrong and showed a peak above 100 MHz. The formula was checked on a loop with a known gain of 3, and the 3 pF capacitor added for the false peak was removed.
+
+## Pedestal mismatch far over its limit
+
+The 30-sample mismatch run of the pedestal bench gave a sigma of 2.5 mV at tt (21 samples ran), so mean plus 3 sigma is about 8 mV against 2 mV. At the hold edge B5 falls by 1.55 V, and both Q5's base-emitter capacitance and the opposite side's replica strings couple that step into the hold node, about 50 mV of common-mode pedestal per side with the Nx=8 Q5. The kit draws the area of every npn13G2 instance with a 10 % sigma, whatever its size, so a single Q5 turns a tenth of its share into a differential step. A second attempt split each Q5 into eight Nx=1 devices, which gave independent draws, and added a seventh Nx=3 replica string to keep the null (92.8 dB at tt). The sigma fell to 1.46 mV at tt, but the operating point then failed at 125 C in every bench, so the single Nx=8 device was restored. The row stays open.
 
 ## Open items of the first cut
 
