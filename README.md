@@ -25,7 +25,7 @@ shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10
 
 ## Results
 
-Figures are from the transistor schematics with estimated wire loads (nothing is drawn yet), run with `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` on the circuit of this commit. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C). A figure marked "not run" gave no value because ngspice's operating point failed there.
+Figures are from the transistor schematics with estimated wire loads (nothing is drawn yet). They come from `signoff run` in CI on the circuit of this commit, whose table is `build/signoff/shroudhold/spec/table.md`, and from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` for the figures of each corner. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C). A figure marked "not run" gave no value because ngspice's operating point failed there.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ make tt      # the whole track-and-hold at typical: full-scale step and the 64-s
 make test    # unit tests, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make corners`, `make mc` and `make blocks` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME
+`make corners`, `make mc` and `make blocks` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 548 s on 8 cores, 509 s of it in the specification check of `signoff run`.
 
 ## Tools
 

@@ -74,6 +74,25 @@ An early loop-gain probe in the bias_loop bench had the sign of the current-inje
 
 The 30-sample mismatch run of the pedestal bench gave a sigma of 2.5 mV at tt (21 samples ran), so mean plus 3 sigma is about 8 mV against 2 mV. At the hold edge B5 falls by 1.55 V, and both Q5's base-emitter capacitance and the opposite side's replica strings couple that step into the hold node, about 50 mV of common-mode pedestal per side with the Nx=8 Q5. The kit draws the area of every npn13G2 instance with a 10 % sigma, whatever its size, so a single Q5 turns a tenth of its share into a differential step. A second attempt split each Q5 into eight Nx=1 devices, which gave independent draws, and added a seventh Nx=3 replica string to keep the null (92.8 dB at tt). The sigma fell to 1.46 mV at tt, but the operating point then failed at 125 C in every bench, so the single Nx=8 device was restored. The row stays open.
 
+## Acquisition over 4 ns at the slow corner
+
+With the wcs rppd loads and hold capacitors at -40 C, a full-scale step takes 4.51 ns to settle within 0.5 mV (3.41 ns at tt). One attempt raised the steering tails to 1.5 mA (R_B 1.03 kohm, buffer cascodes 2.5 mA, offset sources 2.0 mA): the slow corner came to 4.02 ns and tt to 3.12 ns, for 2 mW more at tt, but the operating point then failed at the fast corner in the acquire, record and feedthrough benches, so the change was not kept. The row stays open.
+
+## Input buffer on its own
+
+The `inbuf` design bench loads th_inbuf with a stand-in of the core in track (Nx=8 follower, 1.29 kohm base resistor, 1 pF hold, 1.2 mA sink) and takes its bias from th_bias. `signoff sim signoff/shroudhold.toml inbuf --corner tt,slow,fast` on the schematic gives:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| HD3 at full scale, 10.9375 MHz (dBc) | -68.5 | -71.2 | -65.3 |
+| gain | 1.004 | 1.020 | 0.983 |
+| node A level (V) | 2.684 | 2.502 | 2.867 |
+| -3 dB bandwidth into the load (MHz) | 648 | 555 | 752 |
+| thermal error 4 ns after a full-scale step (mV) | -0.048 | -0.082 | 0.023 |
+| supply current including the stand-in (mA) | 11.6 | 10.4 | 12.9 |
+
+The third harmonic at the fast corner is 0.7 dB short of the plan's -66 dBc, because the thermal voltage is higher at 125 C. The whole record still shows 64.7 dB SFDR there.
+
 ## Open items of the first cut
 
 These were seen in the corner runs and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
