@@ -18,8 +18,13 @@ RSN srcn vinn 50
 RCK srck clk 50
 RCKB srckb clkb 50
 
-* operating-point guesses
-* They start Newton near the powered state, because from ngspice's own guess the reference can
-* settle at zero current, where the kit's self-heating models stall.
+* operating point by a supply ramp
+* Newton's method from a guess fails at some corners with a NaN in the kit's self-heating models,
+* so the operating point is taken at the end of a 300 ns pseudo-transient with a 50 ns supply ramp.
+.control
+optran 1 1 1 50p 300n 50n
+.endc
+
+* operating-point guesses, kept for the benches' own analyses
 .include nodeset.inc
 .nodeset v(voutp)={vdd-2.15} v(voutn)={vdd-2.15} v(lp)={vdd-2.15} v(ln)={vdd-2.15}

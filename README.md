@@ -25,15 +25,15 @@ shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10
 
 ## Results
 
-Figures are from the transistor schematics with estimated wire loads (nothing is drawn yet). They come from `signoff run` in CI on the circuit of this commit, whose table is `build/signoff/shroudhold/spec/table.md`, and from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` for the figures of each corner. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C). A figure marked "not run" gave no value because ngspice's operating point failed there.
+Figures are from the transistor schematics with estimated wire loads (nothing is drawn yet). They come from `signoff run` in CI on the circuit of this commit, whose table is `build/signoff/shroudhold/spec/table.md`, and from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` for the figures of each corner. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | feedthrough, 47 MHz (dB) | at least 60 | 78.6 | 77.5 | 79.9 | met on the schematic, extraction pending |
 | acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.41 | 4.51 | 2.83 | missed at slow |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | 0.70, 2.54 | 0.83, 2.65 | 0.49, 2.00 | missed; 21, 24 and 4 of 30 samples ran |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | 0.94, 2.54 | 0.83, 2.59 | 0.85, 2.44 | missed (3 sigma about 8 mV); 29, 30 and 29 of 30 samples ran |
 | SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 70.7 | 64.7 | met |
-| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.19 / not run | 0.21 / not run | 0.16 / 0.15 | not run at 125 C for tt and slow |
+| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.19 / 0.15 | 0.21 / 0.12 | 0.17 / 0.15 | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.31 / 1.31 | 1.36 / 1.37 | 1.22 / 1.22 | met |
 | power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | met |
 | SNDR of the record (dB) | at least 56 | 66.2 | 69.9 | 64.7 | met (sampling_tt, sampling) |

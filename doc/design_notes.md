@@ -55,12 +55,13 @@ With the sg13_hv_pmos offset sources on node A, the buffer's HD3 was -56.6 dBc a
 
 ## Operating point failed at some corners
 
-ngspice's operating point of the whole circuit failed at many corners and conditions with "The temperature limiting function received NaN", with the reference at zero current. Four measures together made it converge in every bench at every corner except the droop bench at 125 C with tt and ss devices:
+ngspice's operating point of the whole circuit failed at many corners and conditions with "The temperature limiting function received NaN" in the kit's HBT self-heating models. Which option set converged changed from corner to corner without a pattern. These measures together made every bench converge:
 
-- Self-heating is switched off in the devices that carry no current (the 48 replica devices and the buffer's clamp diodes).
+- The harness takes the operating point from ngspice's `optran` pseudo-transient (supplies ramped over 50 ns, 300 ns in all) in place of Newton's method, gmin stepping and source stepping. A 200 ns run with a 20 ns ramp still failed at the slow corner at 125 C.
+- Self-heating is switched off in the devices that carry no current (the replica devices and the buffer's clamp diodes).
 - `benches/nodeset.inc`, written by `scripts/nodesets.py` from the tt operating point, gives a guess for every block node, and the harness adds the output nodes. Without a guess for VOUTP and VOUTN the output followers start with 2 V across their junctions.
-- Every bench starts at mid-scale with the clock in track, the state of those guesses.
-- Every run sets `gmin=1e-10 rshunt=1e12 noopiter`. The shunt puts 1 Tohm from every node to ground. It carries a few picoamps, but that sets the DC level of the replica mid-nodes in place of junction leakage. A 10 Gohm shunt converged more often, but it biased the replica strings forward and slowed acquisition at tt from 3.4 ns to 14.8 ns, so it was not kept.
+- Every bench starts at mid-scale with the clock in track.
+- Every run sets `gmin=1e-10 rshunt=1e12 noopiter`. The shunt puts 1 Tohm from every node to ground. It carries a few picoamps, but that sets the DC level of the replica mid-nodes in place of junction leakage. A 10 Gohm shunt biased the replica strings forward and slowed acquisition at tt from 3.4 ns to 14.8 ns, so it was not kept.
 
 ## Off junctions read forward at the clock edges
 
@@ -72,11 +73,11 @@ An early loop-gain probe in the bias_loop bench had the sign of the current-inje
 
 ## Pedestal mismatch far over its limit
 
-The 30-sample mismatch run of the pedestal bench gave a sigma of 2.5 mV at tt (21 samples ran), so mean plus 3 sigma is about 8 mV against 2 mV. At the hold edge B5 falls by 1.55 V, and both Q5's base-emitter capacitance and the opposite side's replica strings couple that step into the hold node, about 50 mV of common-mode pedestal per side with the Nx=8 Q5. The kit draws the area of every npn13G2 instance with a 10 % sigma, whatever its size, so a single Q5 turns a tenth of its share into a differential step. A second attempt split each Q5 into eight Nx=1 devices, which gave independent draws, and added a seventh Nx=3 replica string to keep the null (92.8 dB at tt). The sigma fell to 1.46 mV at tt, but the operating point then failed at 125 C in every bench, so the single Nx=8 device was restored. The row stays open.
+The 30-sample mismatch run of the pedestal bench gives a sigma of 2.54 mV at tt (29 samples ran), 2.59 mV at slow and 2.44 mV at fast, so mean plus 3 sigma is about 8.6 mV against 2 mV. At the hold edge B5 falls by 1.55 V, and both Q5's base-emitter capacitance and the opposite side's replica strings couple that step into the hold node, about 50 mV of common-mode pedestal per side with the Nx=8 Q5. The kit draws the area of every npn13G2 instance with a 10 % sigma, whatever its size, so a single Q5 turns a tenth of its share into a differential step. A second attempt split each Q5 into eight Nx=1 devices, which gave independent draws, and added a seventh Nx=3 replica string to keep the null (92.8 dB at tt). The sigma fell to 1.46 mV at tt (21 samples), but the operating point then failed at 125 C in every bench. That was before the pseudo-transient operating point below, and the single Nx=8 device was restored. The row stays open.
 
 ## Acquisition over 4 ns at the slow corner
 
-With the wcs rppd loads and hold capacitors at -40 C, a full-scale step takes 4.51 ns to settle within 0.5 mV (3.41 ns at tt). One attempt raised the steering tails to 1.5 mA (R_B 1.03 kohm, buffer cascodes 2.5 mA, offset sources 2.0 mA): the slow corner came to 4.02 ns and tt to 3.12 ns, for 2 mW more at tt, but the operating point then failed at the fast corner in the acquire, record and feedthrough benches, so the change was not kept. The row stays open.
+With the wcs rppd loads and hold capacitors at -40 C, a full-scale step takes 4.51 ns to settle within 0.5 mV (3.41 ns at tt). One attempt raised the steering tails to 1.5 mA (R_B 1.03 kohm, buffer cascodes 2.5 mA, offset sources 2.0 mA): the slow corner came to 4.02 ns and tt to 3.12 ns, for 2 mW more at tt, but the operating point then failed at the fast corner in the acquire, record and feedthrough benches (before the pseudo-transient operating point below), so the change was not kept. The row stays open.
 
 ## Input buffer on its own
 
