@@ -18,7 +18,7 @@ XCHP HP VSS cap_cmim w=25.8u l=25.8u
 XCHN HN VSS cap_cmim w=25.8u l=25.8u
 
 * track devices
-* npn13G2v, because off in hold it stands off the held level minus the tail, up to 1.7 V
+* npn13G2v, because off in hold it stands off the held level minus the tail, up to 1.75 V
 XQ7P HP SAMP TAILP VSS npn13G2v Nx=2 le=1u
 XQ7N HN SAMP TAILN VSS npn13G2v Nx=2 le=1u
 

@@ -64,7 +64,7 @@ make tt      # the whole track-and-hold at typical: full-scale step and the 64-s
 make test    # unit tests, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make corners`, `make mc` and `make blocks` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 548 s on 8 cores, 509 s of it in the specification check of `signoff run`.
+`make corners`, `make mc` and `make blocks` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 503 s on 8 cores, 469 s of it in the specification check of `signoff run`.
 
 ## Tools
 
