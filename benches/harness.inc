@@ -22,7 +22,7 @@ RCKB srckb clkb 50
 * Newton's method from a guess fails at some corners with a NaN in the kit's self-heating models,
 * so the operating point is taken at the end of a 300 ns pseudo-transient with a 50 ns supply ramp.
 .control
-optran 1 1 1 50p 300n 50n
+optran 1 0 0 1n 300n 50n
 .endc
 
 * operating-point guesses, kept for the benches' own analyses

@@ -4,13 +4,6 @@
 .nodeset v(xdut.xbias.cascode)=1.606 v(xdut.xbias.detect)={vdd-0.948} v(xdut.xbias.left)=0.755 v(xdut.xbias.level)={vdd-1.602} v(xdut.xbias.mirror)=0.725
 .nodeset v(xdut.xbias.right)=0.761 v(xdut.xbias.sense)=0.679 v(xdut.xbias.sense_emitter)=0.060 v(xdut.xbias.startup)={vdd-0.009} v(xdut.xbias.tail)=0.110
 .nodeset v(xdut.xclk.ca)=0.577 v(xdut.xclk.cb)=1.216 v(xdut.xclk.da)={vdd-1.379} v(xdut.xclk.db)={vdd-0.714} v(xdut.xclk.tc)=0.493
-.nodeset v(xdut.xclk.vcg)=1.612 v(xdut.xclk.vref)=0.647 v(xdut.xcore.b5n)={vdd-0.605} v(xdut.xcore.b5p)={vdd-0.605} v(xdut.xcore.rn1a)={vdd-0.933}
-.nodeset v(xdut.xcore.rn1b)={vdd-1.249} v(xdut.xcore.rn1c)={vdd-1.542} v(xdut.xcore.rn2a)={vdd-0.933} v(xdut.xcore.rn2b)={vdd-1.249} v(xdut.xcore.rn2c)={vdd-1.542}
-.nodeset v(xdut.xcore.rn3a)={vdd-0.933} v(xdut.xcore.rn3b)={vdd-1.249} v(xdut.xcore.rn3c)={vdd-1.542} v(xdut.xcore.rn4a)={vdd-0.933} v(xdut.xcore.rn4b)={vdd-1.249}
-.nodeset v(xdut.xcore.rn4c)={vdd-1.542} v(xdut.xcore.rn5a)={vdd-0.933} v(xdut.xcore.rn5b)={vdd-1.249} v(xdut.xcore.rn5c)={vdd-1.542} v(xdut.xcore.rn6a)={vdd-0.933}
-.nodeset v(xdut.xcore.rn6b)={vdd-1.249} v(xdut.xcore.rn6c)={vdd-1.542} v(xdut.xcore.rp1a)={vdd-0.933} v(xdut.xcore.rp1b)={vdd-1.249} v(xdut.xcore.rp1c)={vdd-1.542}
-.nodeset v(xdut.xcore.rp2a)={vdd-0.933} v(xdut.xcore.rp2b)={vdd-1.249} v(xdut.xcore.rp2c)={vdd-1.542} v(xdut.xcore.rp3a)={vdd-0.933} v(xdut.xcore.rp3b)={vdd-1.249}
-.nodeset v(xdut.xcore.rp3c)={vdd-1.542} v(xdut.xcore.rp4a)={vdd-0.933} v(xdut.xcore.rp4b)={vdd-1.249} v(xdut.xcore.rp4c)={vdd-1.542} v(xdut.xcore.rp5a)={vdd-0.933}
-.nodeset v(xdut.xcore.rp5b)={vdd-1.249} v(xdut.xcore.rp5c)={vdd-1.542} v(xdut.xcore.rp6a)={vdd-0.933} v(xdut.xcore.rp6b)={vdd-1.249} v(xdut.xcore.rp6c)={vdd-1.542}
+.nodeset v(xdut.xclk.vcg)=1.612 v(xdut.xclk.vref)=0.647 v(xdut.xcore.b5n)={vdd-0.605} v(xdut.xcore.b5p)={vdd-0.605}
 .nodeset v(xdut.xcore.tailn)=0.909 v(xdut.xcore.tailp)=0.909 v(xdut.xin.cn)={vdd-1.604} v(xdut.xin.cp)={vdd-1.604} v(xdut.xin.en)=0.832
 .nodeset v(xdut.xin.ep)=0.832 v(xdut.xout.r8)={vdd-0.583} v(xdut.xout.vr8)={vdd-1.396}

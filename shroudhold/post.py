@@ -190,7 +190,7 @@ def find_record_bench(directory):
 
 
 def feedthrough(args, directory, report):
-    data = load(directory, "feedthrough", ("clk", "outp", "outn", "inp", "inn", "vbe_q5p", "vbe_q5n"))
+    data = load(directory, args.bench, ("clk", "outp", "outn", "inp", "inn", "vbe_q5p", "vbe_q5n"))
     heads = waveform.columns(data, "head_")
     time, clk = data["time"], data["clk"]
     rising, falling = clock.crossings(time, clk)
@@ -432,6 +432,7 @@ def parser():
     sub.add_argument("--at", type=float, default=4.5e-9, help="sample offset after the falling crossing (s)")
 
     sub = command("feedthrough", feedthrough, "hold-mode feedthrough attenuation")
+    sub.add_argument("--bench", default="feedthrough", help="file to read, without .txt")
     sub.add_argument("--f", type=float, default=47e6, help="tone frequency (Hz)")
     sub.add_argument("--skip", type=float, default=1e-9, help="window start after the last falling crossing (s)")
     sub.add_argument("--window", type=float, default=42.553e-9, help="window length (s)")

@@ -1,0 +1,77 @@
+* hold-mode feedthrough of the switch core alone, 1 Vpp differential at 47 MHz
+
+.include ../cells/th_bias.spice
+.include ../cells/th_clkshift.spice
+.include ../cells/th_outbuf.spice
+
+* supply, reference, clock shifter, core and output followers
+VCC vcc 0 {vdd}
+xbias vcc 0 nb pb vcas bloop bloop th_bias
+xclk vcc 0 clk clkb nb pb samp hold th_clkshift
+xdut vcc 0 ap an samp hold nb hp hn th_core
+xout vcc 0 hp hn nb voutp voutn th_outbuf
+Cw_samp samp 0 35f
+Cw_hold hold 0 35f
+Cw_hp hp 0 10f
+Cw_hn hn 0 10f
+
+* converter sampling network and its routing
+RLP voutp lp 150
+CLP lp 0 0.5p
+CRP voutp 0 50f
+RLN voutn ln 150
+CLN ln 0 0.5p
+CRN voutn 0 50f
+
+* input buffer outputs as their Thevenin equivalent
+* The 150 ohm loads of th_inbuf carry 2.8 mA of cascode current beside the core's 1.2 mA, so the
+* open-circuit level is VCC - 0.42 V and node A settles 0.6 V under VCC, as in the whole IP.
+.param fin=47e6 amp=0.25 thold=105n
+VAP srcp 0 sin({vdd-0.42} {amp} {fin} {thold-4/fin})
+VAN srcn 0 sin({vdd-0.42} {-amp} {fin} {thold-4/fin})
+RAP srcp ap 150
+RAN srcn an 150
+Cw_ap ap 0 25f
+Cw_an an 0 25f
+
+* eleven clock periods from track, then held from 105 ns
+RCK srck clk 50
+RCKB srckb clkb 50
+VCK srck ck2 pulse({vclk} 0 5n 50p 50p 4.95n 10n 11)
+VCK2 ck2 0 pwl(0 0 110n 0 110.05n {-vclk})
+VCKB srckb ckb2 pulse(0 {vclk} 5n 50p 50p 4.95n 10n 11)
+VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {vclk})
+
+* operating point by a supply ramp, as in the whole IP
+.control
+optran 1 0 0 1n 300n 50n
+.endc
+
+.save v(clk) v(ap) v(an) v(hp) v(hn) v(voutp) v(voutn) v(samp) v(hold) v(vcc)
+.save v(xdut.b5p) v(xdut.b5n) v(xdut.tailp) v(xdut.tailn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 150n
+
+* waveforms for the post
+let clk = v(clk)
+let outp = v(voutp)
+let outn = v(voutn)
+let inp = v(ap)
+let inn = v(an)
+let vbe_q5p = v(xdut.b5p)-v(hp)
+let vbe_q5n = v(xdut.b5n)-v(hn)
+let vce_q5p = v(ap)-v(hp)
+let vce_q5n = v(an)-v(hn)
+let vcehv_q7p = v(hp)-v(xdut.tailp)
+let vcehv_q7n = v(hn)-v(xdut.tailn)
+let head_tailp = v(xdut.tailp)
+let head_tailn = v(xdut.tailn)
+let head_outp = v(voutp)
+let head_outn = v(voutn)
+wrdata core_feedthrough.txt clk outp outn inp inn vbe_q5p vbe_q5n vce_q5p vce_q5n vcehv_q7p vcehv_q7n head_tailp head_tailn head_outp head_outn
+.endc
+
+.end
