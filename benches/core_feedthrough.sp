@@ -10,8 +10,8 @@ xbias vcc 0 nb pb vcas bloop bloop th_bias
 xclk vcc 0 clk clkb nb pb samp hold th_clkshift
 xdut vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
-Cw_samp samp 0 35f
-Cw_hold hold 0 35f
+Cw_samp samp 0 10f
+Cw_hold hold 0 10f
 Cw_hp hp 0 10f
 Cw_hn hn 0 10f
 

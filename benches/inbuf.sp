@@ -24,14 +24,20 @@ RSRCN SN VINN 50
 XDUT VCC 0 VINP VINN NB PB VCAS AP AN th_inbuf
 
 * switch core in track, P side
-XQLP AP BLP ELP 0 npn13G2 Nx=8
-XRBLP AP BLP 0 rppd w=1u l=4.79u
+XQLP1 AP BLP ELP 0 npn13G2 Nx=1
+XQLP2 AP BLP ELP 0 npn13G2 Nx=1
+XQLP3 AP BLP ELP 0 npn13G2 Nx=1
+XQLP4 AP BLP ELP 0 npn13G2 Nx=1
+XRBLP AP BLP 0 rppd w=2u l=9.8u
 XCLP ELP 0 cap_cmim w=25.8u l=25.8u
 XMLP ELP NB 0 0 sg13_hv_nmos w=40u l=1u ng=8 m=12
 
 * switch core in track, N side
-XQLN AN BLN ELN 0 npn13G2 Nx=8
-XRBLN AN BLN 0 rppd w=1u l=4.79u
+XQLN1 AN BLN ELN 0 npn13G2 Nx=1
+XQLN2 AN BLN ELN 0 npn13G2 Nx=1
+XQLN3 AN BLN ELN 0 npn13G2 Nx=1
+XQLN4 AN BLN ELN 0 npn13G2 Nx=1
+XRBLN AN BLN 0 rppd w=2u l=9.8u
 XCLN ELN 0 cap_cmim w=25.8u l=25.8u
 XMLN ELN NB 0 0 sg13_hv_nmos w=40u l=1u ng=8 m=12
 

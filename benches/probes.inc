@@ -7,10 +7,14 @@
 .save v(xdut.xcore.b5n) v(xdut.xcore.b5p) v(xdut.xcore.rn1a) v(xdut.xcore.rn1b) v(xdut.xcore.rn1c) v(xdut.xcore.rn1d)
 .save v(xdut.xcore.rn2a) v(xdut.xcore.rn2b) v(xdut.xcore.rn2c) v(xdut.xcore.rn2d) v(xdut.xcore.rn3a) v(xdut.xcore.rn3b)
 .save v(xdut.xcore.rn3c) v(xdut.xcore.rn3d) v(xdut.xcore.rn4a) v(xdut.xcore.rn4b) v(xdut.xcore.rn4c) v(xdut.xcore.rn4d)
-.save v(xdut.xcore.rn5a) v(xdut.xcore.rn5b) v(xdut.xcore.rn5c) v(xdut.xcore.rn5d) v(xdut.xcore.rp1a) v(xdut.xcore.rp1b)
+.save v(xdut.xcore.rn5a) v(xdut.xcore.rn5b) v(xdut.xcore.rn5c) v(xdut.xcore.rn5d) v(xdut.xcore.rn6a) v(xdut.xcore.rn6b)
+.save v(xdut.xcore.rn6c) v(xdut.xcore.rn6d) v(xdut.xcore.rn7a) v(xdut.xcore.rn7b) v(xdut.xcore.rn7c) v(xdut.xcore.rn7d)
+.save v(xdut.xcore.rn8a) v(xdut.xcore.rn8b) v(xdut.xcore.rn8c) v(xdut.xcore.rn8d) v(xdut.xcore.rp1a) v(xdut.xcore.rp1b)
 .save v(xdut.xcore.rp1c) v(xdut.xcore.rp1d) v(xdut.xcore.rp2a) v(xdut.xcore.rp2b) v(xdut.xcore.rp2c) v(xdut.xcore.rp2d)
 .save v(xdut.xcore.rp3a) v(xdut.xcore.rp3b) v(xdut.xcore.rp3c) v(xdut.xcore.rp3d) v(xdut.xcore.rp4a) v(xdut.xcore.rp4b)
 .save v(xdut.xcore.rp4c) v(xdut.xcore.rp4d) v(xdut.xcore.rp5a) v(xdut.xcore.rp5b) v(xdut.xcore.rp5c) v(xdut.xcore.rp5d)
+.save v(xdut.xcore.rp6a) v(xdut.xcore.rp6b) v(xdut.xcore.rp6c) v(xdut.xcore.rp6d) v(xdut.xcore.rp7a) v(xdut.xcore.rp7b)
+.save v(xdut.xcore.rp7c) v(xdut.xcore.rp7d) v(xdut.xcore.rp8a) v(xdut.xcore.rp8b) v(xdut.xcore.rp8c) v(xdut.xcore.rp8d)
 .save v(xdut.xcore.tailn) v(xdut.xcore.tailp) v(xdut.xin.cn) v(xdut.xin.cp) v(xdut.xin.en) v(xdut.xin.ep)
 .save v(xdut.xout.r8) v(xdut.xout.vr8)
 
@@ -116,6 +120,36 @@ let vce_core_r5p4 = v(xdut.xcore.rp5c)-v(xdut.xcore.rp5d)
 let rep_core_r5p4 = v(xdut.xcore.rp5c)-v(xdut.xcore.rp5d)
 let vce_core_r5p5 = v(xdut.xcore.rp5d)-v(xdut.hp)
 let rep_core_r5p5 = v(xdut.xcore.rp5d)-v(xdut.hp)
+let vce_core_r6p1 = v(xdut.an)-v(xdut.xcore.rp6a)
+let rep_core_r6p1 = v(xdut.an)-v(xdut.xcore.rp6a)
+let vce_core_r6p2 = v(xdut.xcore.rp6a)-v(xdut.xcore.rp6b)
+let rep_core_r6p2 = v(xdut.xcore.rp6a)-v(xdut.xcore.rp6b)
+let vce_core_r6p3 = v(xdut.xcore.rp6b)-v(xdut.xcore.rp6c)
+let rep_core_r6p3 = v(xdut.xcore.rp6b)-v(xdut.xcore.rp6c)
+let vce_core_r6p4 = v(xdut.xcore.rp6c)-v(xdut.xcore.rp6d)
+let rep_core_r6p4 = v(xdut.xcore.rp6c)-v(xdut.xcore.rp6d)
+let vce_core_r6p5 = v(xdut.xcore.rp6d)-v(xdut.hp)
+let rep_core_r6p5 = v(xdut.xcore.rp6d)-v(xdut.hp)
+let vce_core_r7p1 = v(xdut.an)-v(xdut.xcore.rp7a)
+let rep_core_r7p1 = v(xdut.an)-v(xdut.xcore.rp7a)
+let vce_core_r7p2 = v(xdut.xcore.rp7a)-v(xdut.xcore.rp7b)
+let rep_core_r7p2 = v(xdut.xcore.rp7a)-v(xdut.xcore.rp7b)
+let vce_core_r7p3 = v(xdut.xcore.rp7b)-v(xdut.xcore.rp7c)
+let rep_core_r7p3 = v(xdut.xcore.rp7b)-v(xdut.xcore.rp7c)
+let vce_core_r7p4 = v(xdut.xcore.rp7c)-v(xdut.xcore.rp7d)
+let rep_core_r7p4 = v(xdut.xcore.rp7c)-v(xdut.xcore.rp7d)
+let vce_core_r7p5 = v(xdut.xcore.rp7d)-v(xdut.hp)
+let rep_core_r7p5 = v(xdut.xcore.rp7d)-v(xdut.hp)
+let vce_core_r8p1 = v(xdut.an)-v(xdut.xcore.rp8a)
+let rep_core_r8p1 = v(xdut.an)-v(xdut.xcore.rp8a)
+let vce_core_r8p2 = v(xdut.xcore.rp8a)-v(xdut.xcore.rp8b)
+let rep_core_r8p2 = v(xdut.xcore.rp8a)-v(xdut.xcore.rp8b)
+let vce_core_r8p3 = v(xdut.xcore.rp8b)-v(xdut.xcore.rp8c)
+let rep_core_r8p3 = v(xdut.xcore.rp8b)-v(xdut.xcore.rp8c)
+let vce_core_r8p4 = v(xdut.xcore.rp8c)-v(xdut.xcore.rp8d)
+let rep_core_r8p4 = v(xdut.xcore.rp8c)-v(xdut.xcore.rp8d)
+let vce_core_r8p5 = v(xdut.xcore.rp8d)-v(xdut.hp)
+let rep_core_r8p5 = v(xdut.xcore.rp8d)-v(xdut.hp)
 let vce_core_r1n1 = v(xdut.ap)-v(xdut.xcore.rn1a)
 let rep_core_r1n1 = v(xdut.ap)-v(xdut.xcore.rn1a)
 let vce_core_r1n2 = v(xdut.xcore.rn1a)-v(xdut.xcore.rn1b)
@@ -166,6 +200,36 @@ let vce_core_r5n4 = v(xdut.xcore.rn5c)-v(xdut.xcore.rn5d)
 let rep_core_r5n4 = v(xdut.xcore.rn5c)-v(xdut.xcore.rn5d)
 let vce_core_r5n5 = v(xdut.xcore.rn5d)-v(xdut.hn)
 let rep_core_r5n5 = v(xdut.xcore.rn5d)-v(xdut.hn)
+let vce_core_r6n1 = v(xdut.ap)-v(xdut.xcore.rn6a)
+let rep_core_r6n1 = v(xdut.ap)-v(xdut.xcore.rn6a)
+let vce_core_r6n2 = v(xdut.xcore.rn6a)-v(xdut.xcore.rn6b)
+let rep_core_r6n2 = v(xdut.xcore.rn6a)-v(xdut.xcore.rn6b)
+let vce_core_r6n3 = v(xdut.xcore.rn6b)-v(xdut.xcore.rn6c)
+let rep_core_r6n3 = v(xdut.xcore.rn6b)-v(xdut.xcore.rn6c)
+let vce_core_r6n4 = v(xdut.xcore.rn6c)-v(xdut.xcore.rn6d)
+let rep_core_r6n4 = v(xdut.xcore.rn6c)-v(xdut.xcore.rn6d)
+let vce_core_r6n5 = v(xdut.xcore.rn6d)-v(xdut.hn)
+let rep_core_r6n5 = v(xdut.xcore.rn6d)-v(xdut.hn)
+let vce_core_r7n1 = v(xdut.ap)-v(xdut.xcore.rn7a)
+let rep_core_r7n1 = v(xdut.ap)-v(xdut.xcore.rn7a)
+let vce_core_r7n2 = v(xdut.xcore.rn7a)-v(xdut.xcore.rn7b)
+let rep_core_r7n2 = v(xdut.xcore.rn7a)-v(xdut.xcore.rn7b)
+let vce_core_r7n3 = v(xdut.xcore.rn7b)-v(xdut.xcore.rn7c)
+let rep_core_r7n3 = v(xdut.xcore.rn7b)-v(xdut.xcore.rn7c)
+let vce_core_r7n4 = v(xdut.xcore.rn7c)-v(xdut.xcore.rn7d)
+let rep_core_r7n4 = v(xdut.xcore.rn7c)-v(xdut.xcore.rn7d)
+let vce_core_r7n5 = v(xdut.xcore.rn7d)-v(xdut.hn)
+let rep_core_r7n5 = v(xdut.xcore.rn7d)-v(xdut.hn)
+let vce_core_r8n1 = v(xdut.ap)-v(xdut.xcore.rn8a)
+let rep_core_r8n1 = v(xdut.ap)-v(xdut.xcore.rn8a)
+let vce_core_r8n2 = v(xdut.xcore.rn8a)-v(xdut.xcore.rn8b)
+let rep_core_r8n2 = v(xdut.xcore.rn8a)-v(xdut.xcore.rn8b)
+let vce_core_r8n3 = v(xdut.xcore.rn8b)-v(xdut.xcore.rn8c)
+let rep_core_r8n3 = v(xdut.xcore.rn8b)-v(xdut.xcore.rn8c)
+let vce_core_r8n4 = v(xdut.xcore.rn8c)-v(xdut.xcore.rn8d)
+let rep_core_r8n4 = v(xdut.xcore.rn8c)-v(xdut.xcore.rn8d)
+let vce_core_r8n5 = v(xdut.xcore.rn8d)-v(xdut.hn)
+let rep_core_r8n5 = v(xdut.xcore.rn8d)-v(xdut.hn)
 
 * collector-emitter, th_outbuf
 let vcehv_out_qr8 = v(vcc)-v(xdut.xout.vr8)
@@ -213,5 +277,5 @@ let offh_q7p = v(xdut.samp)-v(xdut.xcore.tailp)
 let offh_q7n = v(xdut.samp)-v(xdut.xcore.tailn)
 
 * names written beside each bench's own columns
-set probelist = ( vce_bias_q1 vce_bias_q2 vce_bias_q3 vce_bias_q4 vce_bias_q5 vce_bias_q6 vce_bias_q7 vce_bias_q8 vce_clk_qdb vce_in_q1_1 vce_in_q1_2 vce_in_q1_3 vce_in_q1_4 vce_in_q1_5 vce_in_q1_6 vce_in_q1_7 vce_in_q1_8 vce_in_q1_9 vce_in_q1_10 vce_in_q2_1 vce_in_q2_2 vce_in_q2_3 vce_in_q2_4 vce_in_q2_5 vce_in_q2_6 vce_in_q2_7 vce_in_q2_8 vce_in_q2_9 vce_in_q2_10 vce_in_dcp vce_in_dcn vce_core_q5p_1 vce_core_q5p_2 vce_core_q5p_3 vce_core_q5p_4 vce_core_q5n_1 vce_core_q5n_2 vce_core_q5n_3 vce_core_q5n_4 vcehv_core_q7p_1 vcehv_core_q7p_2 vcehv_core_q7n_1 vcehv_core_q7n_2 vce_core_r1p1 rep_core_r1p1 vce_core_r1p2 rep_core_r1p2 vce_core_r1p3 rep_core_r1p3 vce_core_r1p4 rep_core_r1p4 vce_core_r1p5 rep_core_r1p5 vce_core_r2p1 rep_core_r2p1 vce_core_r2p2 rep_core_r2p2 vce_core_r2p3 rep_core_r2p3 vce_core_r2p4 rep_core_r2p4 vce_core_r2p5 rep_core_r2p5 vce_core_r3p1 rep_core_r3p1 vce_core_r3p2 rep_core_r3p2 vce_core_r3p3 rep_core_r3p3 vce_core_r3p4 rep_core_r3p4 vce_core_r3p5 rep_core_r3p5 vce_core_r4p1 rep_core_r4p1 vce_core_r4p2 rep_core_r4p2 vce_core_r4p3 rep_core_r4p3 vce_core_r4p4 rep_core_r4p4 vce_core_r4p5 rep_core_r4p5 vce_core_r5p1 rep_core_r5p1 vce_core_r5p2 rep_core_r5p2 vce_core_r5p3 rep_core_r5p3 vce_core_r5p4 rep_core_r5p4 vce_core_r5p5 rep_core_r5p5 vce_core_r1n1 rep_core_r1n1 vce_core_r1n2 rep_core_r1n2 vce_core_r1n3 rep_core_r1n3 vce_core_r1n4 rep_core_r1n4 vce_core_r1n5 rep_core_r1n5 vce_core_r2n1 rep_core_r2n1 vce_core_r2n2 rep_core_r2n2 vce_core_r2n3 rep_core_r2n3 vce_core_r2n4 rep_core_r2n4 vce_core_r2n5 rep_core_r2n5 vce_core_r3n1 rep_core_r3n1 vce_core_r3n2 rep_core_r3n2 vce_core_r3n3 rep_core_r3n3 vce_core_r3n4 rep_core_r3n4 vce_core_r3n5 rep_core_r3n5 vce_core_r4n1 rep_core_r4n1 vce_core_r4n2 rep_core_r4n2 vce_core_r4n3 rep_core_r4n3 vce_core_r4n4 rep_core_r4n4 vce_core_r4n5 rep_core_r4n5 vce_core_r5n1 rep_core_r5n1 vce_core_r5n2 rep_core_r5n2 vce_core_r5n3 rep_core_r5n3 vce_core_r5n4 rep_core_r5n4 vce_core_r5n5 rep_core_r5n5 vcehv_out_qr8 vce_out_qop1 vce_out_qop2 vce_out_qop3 vce_out_qop4 vce_out_qop5 vce_out_qop6 vce_out_qop7 vce_out_qop8 vce_out_qon1 vce_out_qon2 vce_out_qon3 vce_out_qon4 vce_out_qon5 vce_out_qon6 vce_out_qon7 vce_out_qon8 head_tailp head_tailn head_outp head_outn head_vr8 head_r8 head_clktail head_samp head_hold vbc_q5p vbc_q5n vbc_q7p vbc_q7n vbc_qop vbc_qon vbc_qr8 offh_q5p offh_q5n offh_q7p offh_q7n )
+set probelist = ( vce_bias_q1 vce_bias_q2 vce_bias_q3 vce_bias_q4 vce_bias_q5 vce_bias_q6 vce_bias_q7 vce_bias_q8 vce_clk_qdb vce_in_q1_1 vce_in_q1_2 vce_in_q1_3 vce_in_q1_4 vce_in_q1_5 vce_in_q1_6 vce_in_q1_7 vce_in_q1_8 vce_in_q1_9 vce_in_q1_10 vce_in_q2_1 vce_in_q2_2 vce_in_q2_3 vce_in_q2_4 vce_in_q2_5 vce_in_q2_6 vce_in_q2_7 vce_in_q2_8 vce_in_q2_9 vce_in_q2_10 vce_in_dcp vce_in_dcn vce_core_q5p_1 vce_core_q5p_2 vce_core_q5p_3 vce_core_q5p_4 vce_core_q5n_1 vce_core_q5n_2 vce_core_q5n_3 vce_core_q5n_4 vcehv_core_q7p_1 vcehv_core_q7p_2 vcehv_core_q7n_1 vcehv_core_q7n_2 vce_core_r1p1 rep_core_r1p1 vce_core_r1p2 rep_core_r1p2 vce_core_r1p3 rep_core_r1p3 vce_core_r1p4 rep_core_r1p4 vce_core_r1p5 rep_core_r1p5 vce_core_r2p1 rep_core_r2p1 vce_core_r2p2 rep_core_r2p2 vce_core_r2p3 rep_core_r2p3 vce_core_r2p4 rep_core_r2p4 vce_core_r2p5 rep_core_r2p5 vce_core_r3p1 rep_core_r3p1 vce_core_r3p2 rep_core_r3p2 vce_core_r3p3 rep_core_r3p3 vce_core_r3p4 rep_core_r3p4 vce_core_r3p5 rep_core_r3p5 vce_core_r4p1 rep_core_r4p1 vce_core_r4p2 rep_core_r4p2 vce_core_r4p3 rep_core_r4p3 vce_core_r4p4 rep_core_r4p4 vce_core_r4p5 rep_core_r4p5 vce_core_r5p1 rep_core_r5p1 vce_core_r5p2 rep_core_r5p2 vce_core_r5p3 rep_core_r5p3 vce_core_r5p4 rep_core_r5p4 vce_core_r5p5 rep_core_r5p5 vce_core_r6p1 rep_core_r6p1 vce_core_r6p2 rep_core_r6p2 vce_core_r6p3 rep_core_r6p3 vce_core_r6p4 rep_core_r6p4 vce_core_r6p5 rep_core_r6p5 vce_core_r7p1 rep_core_r7p1 vce_core_r7p2 rep_core_r7p2 vce_core_r7p3 rep_core_r7p3 vce_core_r7p4 rep_core_r7p4 vce_core_r7p5 rep_core_r7p5 vce_core_r8p1 rep_core_r8p1 vce_core_r8p2 rep_core_r8p2 vce_core_r8p3 rep_core_r8p3 vce_core_r8p4 rep_core_r8p4 vce_core_r8p5 rep_core_r8p5 vce_core_r1n1 rep_core_r1n1 vce_core_r1n2 rep_core_r1n2 vce_core_r1n3 rep_core_r1n3 vce_core_r1n4 rep_core_r1n4 vce_core_r1n5 rep_core_r1n5 vce_core_r2n1 rep_core_r2n1 vce_core_r2n2 rep_core_r2n2 vce_core_r2n3 rep_core_r2n3 vce_core_r2n4 rep_core_r2n4 vce_core_r2n5 rep_core_r2n5 vce_core_r3n1 rep_core_r3n1 vce_core_r3n2 rep_core_r3n2 vce_core_r3n3 rep_core_r3n3 vce_core_r3n4 rep_core_r3n4 vce_core_r3n5 rep_core_r3n5 vce_core_r4n1 rep_core_r4n1 vce_core_r4n2 rep_core_r4n2 vce_core_r4n3 rep_core_r4n3 vce_core_r4n4 rep_core_r4n4 vce_core_r4n5 rep_core_r4n5 vce_core_r5n1 rep_core_r5n1 vce_core_r5n2 rep_core_r5n2 vce_core_r5n3 rep_core_r5n3 vce_core_r5n4 rep_core_r5n4 vce_core_r5n5 rep_core_r5n5 vce_core_r6n1 rep_core_r6n1 vce_core_r6n2 rep_core_r6n2 vce_core_r6n3 rep_core_r6n3 vce_core_r6n4 rep_core_r6n4 vce_core_r6n5 rep_core_r6n5 vce_core_r7n1 rep_core_r7n1 vce_core_r7n2 rep_core_r7n2 vce_core_r7n3 rep_core_r7n3 vce_core_r7n4 rep_core_r7n4 vce_core_r7n5 rep_core_r7n5 vce_core_r8n1 rep_core_r8n1 vce_core_r8n2 rep_core_r8n2 vce_core_r8n3 rep_core_r8n3 vce_core_r8n4 rep_core_r8n4 vce_core_r8n5 rep_core_r8n5 vcehv_out_qr8 vce_out_qop1 vce_out_qop2 vce_out_qop3 vce_out_qop4 vce_out_qop5 vce_out_qop6 vce_out_qop7 vce_out_qop8 vce_out_qon1 vce_out_qon2 vce_out_qon3 vce_out_qon4 vce_out_qon5 vce_out_qon6 vce_out_qon7 vce_out_qon8 head_tailp head_tailn head_outp head_outn head_vr8 head_r8 head_clktail head_samp head_hold vbc_q5p vbc_q5n vbc_q7p vbc_q7n vbc_qop vbc_qon vbc_qr8 offh_q5p offh_q5n offh_q7p offh_q7n )
 .endc

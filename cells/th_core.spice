@@ -45,7 +45,10 @@ XMTN TAILN NB VSS VSS sg13_hv_nmos w=40u l=1u ng=8 m=12
 * replica strings into the P hold, driven from AN
 * A carries the signal of B5 without its hold step, so the strings add no pedestal
 * five in series keep each junction near 0.24 V at 125 C and full scale, which holds their
-* conduction, and with it the droop, to about 0.6 mV in 5 ns; five Nx=10 strings give the null
+* conduction, and with it the droop, under 1 mV in 5 ns at 125 C
+* The extracted core, whose mid-nodes carry about 4 fF of wiring each, nulls between seven and
+* eight Nx=10 strings. String 8 is a trim string of Nx=5 devices, and its Nx must match TRIM_NX in
+* layout/th_core.py.
 * They carry no bias current, so their self-heating is switched off. Left on, their thermal
 * nodes stall ngspice's operating point.
 XR1P1 AN AN RP1A VSS npn13G2 Nx=10 selft=0
@@ -73,6 +76,21 @@ XR5P2 RP5A RP5A RP5B VSS npn13G2 Nx=10 selft=0
 XR5P3 RP5B RP5B RP5C VSS npn13G2 Nx=10 selft=0
 XR5P4 RP5C RP5C RP5D VSS npn13G2 Nx=10 selft=0
 XR5P5 RP5D RP5D HP VSS npn13G2 Nx=10 selft=0
+XR6P1 AN AN RP6A VSS npn13G2 Nx=10 selft=0
+XR6P2 RP6A RP6A RP6B VSS npn13G2 Nx=10 selft=0
+XR6P3 RP6B RP6B RP6C VSS npn13G2 Nx=10 selft=0
+XR6P4 RP6C RP6C RP6D VSS npn13G2 Nx=10 selft=0
+XR6P5 RP6D RP6D HP VSS npn13G2 Nx=10 selft=0
+XR7P1 AN AN RP7A VSS npn13G2 Nx=10 selft=0
+XR7P2 RP7A RP7A RP7B VSS npn13G2 Nx=10 selft=0
+XR7P3 RP7B RP7B RP7C VSS npn13G2 Nx=10 selft=0
+XR7P4 RP7C RP7C RP7D VSS npn13G2 Nx=10 selft=0
+XR7P5 RP7D RP7D HP VSS npn13G2 Nx=10 selft=0
+XR8P1 AN AN RP8A VSS npn13G2 Nx=5 selft=0
+XR8P2 RP8A RP8A RP8B VSS npn13G2 Nx=5 selft=0
+XR8P3 RP8B RP8B RP8C VSS npn13G2 Nx=5 selft=0
+XR8P4 RP8C RP8C RP8D VSS npn13G2 Nx=5 selft=0
+XR8P5 RP8D RP8D HP VSS npn13G2 Nx=5 selft=0
 
 * replica strings into the N hold, driven from AP
 XR1N1 AP AP RN1A VSS npn13G2 Nx=10 selft=0
@@ -100,5 +118,20 @@ XR5N2 RN5A RN5A RN5B VSS npn13G2 Nx=10 selft=0
 XR5N3 RN5B RN5B RN5C VSS npn13G2 Nx=10 selft=0
 XR5N4 RN5C RN5C RN5D VSS npn13G2 Nx=10 selft=0
 XR5N5 RN5D RN5D HN VSS npn13G2 Nx=10 selft=0
+XR6N1 AP AP RN6A VSS npn13G2 Nx=10 selft=0
+XR6N2 RN6A RN6A RN6B VSS npn13G2 Nx=10 selft=0
+XR6N3 RN6B RN6B RN6C VSS npn13G2 Nx=10 selft=0
+XR6N4 RN6C RN6C RN6D VSS npn13G2 Nx=10 selft=0
+XR6N5 RN6D RN6D HN VSS npn13G2 Nx=10 selft=0
+XR7N1 AP AP RN7A VSS npn13G2 Nx=10 selft=0
+XR7N2 RN7A RN7A RN7B VSS npn13G2 Nx=10 selft=0
+XR7N3 RN7B RN7B RN7C VSS npn13G2 Nx=10 selft=0
+XR7N4 RN7C RN7C RN7D VSS npn13G2 Nx=10 selft=0
+XR7N5 RN7D RN7D HN VSS npn13G2 Nx=10 selft=0
+XR8N1 AP AP RN8A VSS npn13G2 Nx=5 selft=0
+XR8N2 RN8A RN8A RN8B VSS npn13G2 Nx=5 selft=0
+XR8N3 RN8B RN8B RN8C VSS npn13G2 Nx=5 selft=0
+XR8N4 RN8C RN8C RN8D VSS npn13G2 Nx=5 selft=0
+XR8N5 RN8D RN8D HN VSS npn13G2 Nx=5 selft=0
 
 .ends th_core

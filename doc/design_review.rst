@@ -23,12 +23,14 @@ covers it. Figures quoted elsewhere come from the benches named here.
    * - DR-2
      - Two-junction replica strings conduct in track and compress the other side
      - serious
-     - Four junctions in series, collector on base, six strings in parallel
+     - Collector on base, five junctions in series, five Nx=10 strings in parallel, driven from
+       the opposite node A (RV-7)
      - ``stress.replica_max_v``; ``record.sfdr_db`` at the fast corner
    * - DR-3
      - Self-heating tails of Q5 and the output followers break acquisition
      - serious
-     - Q5 collector on node A, Q5 at Nx=8, output followers split into eight Nx=8 devices
+     - Q5 collector on node A, Q5 built from four Nx=1 units, output followers split into eight
+       Nx=8 devices
      - ``acquire.t_acq_ns`` against the value after 100 ns of tracking
    * - DR-4
      - A PTAT reference moves every I·R level by -22 % to +33 %
@@ -74,7 +76,8 @@ covers it. Figures quoted elsewhere come from the benches named here.
    * - SR-2
      - Charging heat of the two Q5 leaves about 1 mV differential at 4 ns
      - serious
-     - Q5 at Nx=8 with the replicas scaled to match
+     - Q5 from four Nx=1 units (one, two and three units take 11.7, 6.8 and 4.8 ns at tt), with
+       the replicas nulled again
      - ``acquire.t_acq_ns``
    * - SR-3
      - The track time constant includes the buffer load, about 0.62 ns, so acquisition takes 5 ns
@@ -86,3 +89,60 @@ covers it. Figures quoted elsewhere come from the benches named here.
      - serious
      - I_sw·R_B = 1.55 V, Q6 an sg13_hv_nmos, SAMP low under the tail
      - ``stress.off_be_max_v`` (row ``off_reverse``)
+
+Review of the first cut
+=======================
+
+The first cut was read as a design review, with a whole CI run and a few extra runs to find
+causes. The fixes below are in the circuit, and the figures come from the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Pedestal sigma 2.54 mV at tt (mean plus 3 sigma 8.6 mV) with one Nx=8 Q5 and B5-driven replicas
+     - serious
+     - Replicas driven from the opposite node A, Q5 and Q7 built from unit devices, R_B 2 um wide,
+       and a budget table of the pedestal's own perturbation runs
+     - ``pedestal.ped_mv`` over 30 samples at every corner (pending); the budget table in the
+       design notes
+   * - RV-2
+     - Acquisition 4.51 ns at the slow corner
+     - serious
+     - Replicas driven from node A (RV-7)
+     - ``acquire.t_acq_ns`` at every corner
+   * - RV-3
+     - The collector-emitter probes leave out the input pair, the reference's sense device and the
+       buffer's clamp diodes
+     - moderate
+     - ``scripts/probes.py`` writes a probe for every npn13G2, npn13G2l and npn13G2v instance of the
+       cells
+     - ``tests/test_probes.py``; ``stress.x2_vce_max_v``
+   * - RV-4
+     - Sample 7 of the pedestal run fails its operating point
+     - moderate
+     - The pseudo-transient operating point skips gmin and source stepping and takes 1 ns steps
+     - ``pedestal.ped_mv`` with 30 of 30 samples at every corner
+   * - RV-5
+     - Q5 reaches 1.50 to 1.56 V for 0.2 ns after the track edge
+     - minor
+     - None, a switching transient outside the row's steady operation
+     - ``acquire.vce_max_v`` at every corner
+   * - RV-6
+     - No Q5 size meets both the pedestal and the acquisition rows
+     - serious
+     - Q5 sized for acquisition (four Nx=1 units), three recorded pedestal attempts and the floor
+       they show
+     - ``pedestal.ped_mv``; the attempts in the design notes and in the pending row
+   * - RV-7
+     - Replica leakage through R_B leaves about 0.4 mV on B5 at -40 C, which settles slowly
+     - serious
+     - Replicas driven from node A, five junctions a string so that their conduction at 125 C
+       stays inside the droop limit
+     - ``acquire.t_acq_ns``, ``droop.droop_mv`` and ``record.sfdr_db`` at every corner

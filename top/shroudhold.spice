@@ -20,9 +20,9 @@ xout VCC VSS HP HN NB VOUTP VOUTN th_outbuf
 * buffer outputs to the core, about 150 um of Metal2 each
 Cw_ap AP VSS 25f
 Cw_an AN VSS 25f
-* clock lines across the switch quad, about 200 um each
-Cw_samp SAMP VSS 35f
-Cw_hold HOLD VSS 35f
+* clock lines from the shifter to the core's edge, about 60 um each
+Cw_samp SAMP VSS 10f
+Cw_hold HOLD VSS 10f
 * holds to the output followers, about 60 um each
 Cw_hp HP VSS 10f
 Cw_hn HN VSS 10f

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a design failure met while the first cut was built: what failed, the cause and the fix. Figures come from the transistor schematic at the typical corner unless a note says otherwise. Runs made with stand-ins for blocks that were not yet written say so.
+Each note records a design failure met while the circuit was built: what failed, the cause and the fix. Figures come from the transistor schematic at the typical corner unless a note says otherwise. Runs made with stand-ins for blocks that were not yet written say so.
 
 ## Departures from the plan
 
@@ -11,9 +11,10 @@ The first cut keeps the plan's five blocks, ports and signal path. Where the siz
 | th_inbuf | 2.5 mA tails, 520 ohm, 260 ohm loads | 4.5 mA, 300 ohm, 150 ohm | the hold capacitor charges through the load |
 | th_inbuf | offset sources into node A | into the pair collectors, with clamp diodes | HD3 of the buffer |
 | th_core | Rs of about 300 ohm | none | track time constant |
-| th_core | I_sw 0.8 mA, R_B 1.25 kohm (1.0 V) | 1.2 mA, 1.29 kohm (1.55 V) | reverse bias of the off Q5 at -40 C, and slewing |
-| th_core | Q5 Nx=1, replicas 3 x 3 | Q5 Nx=8, replicas 6 strings of 4 Nx=10 | thermal tail, string conduction, null |
-| th_core | Q7 npn13G2 | npn13G2v | Vce in hold |
+| th_core | I_sw 0.8 mA, R_B 1.25 kohm (1.0 V) | 1.2 mA, 1.30 kohm (1.55 V), 2 um wide | reverse bias of the off Q5 at -40 C, slewing, mismatch of the B5 step |
+| th_core | Q5 Nx=1 | four Nx=1 units a side | thermal tail |
+| th_core | replicas 3 x 3 from B5 | seven strings of five Nx=10 junctions a side, from the opposite A | hold-edge charge, string conduction at 125 C, null on the extracted core |
+| th_core | Q7 npn13G2 | two npn13G2v Nx=1 units a side | Vce in hold |
 | th_clkshift | pMOS or npn input pair | thin-oxide nMOS pair with hv cascodes, a reference gate that defaults to track, a level diode for SAMP and a MOS follower for HOLD | headroom at 3.1 V, a stopped clock driver, edge order |
 | th_outbuf | split followers | eight Nx=8 devices a side, collectors on an npn13G2v rail | thermal tail |
 
@@ -81,18 +82,18 @@ With the wcs rppd loads and hold capacitors at -40 C, a full-scale step takes 4.
 
 ## Input buffer on its own
 
-The `inbuf` design bench loads th_inbuf with a stand-in of the core in track (Nx=8 follower, 1.29 kohm base resistor, 1 pF hold, 1.2 mA sink) and takes its bias from th_bias. `signoff sim signoff/shroudhold.toml inbuf --corner tt,slow,fast` on the schematic gives:
+The `inbuf` design bench loads th_inbuf with a stand-in of the core in track (four Nx=1 followers, a 1.30 kohm base resistor, 1 pF hold and a 1.2 mA sink a side) and takes its bias from th_bias. `signoff sim signoff/shroudhold.toml inbuf --corner tt,slow,fast` on the schematic gives:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | HD3 at full scale, 10.9375 MHz (dBc) | -68.5 | -71.2 | -65.3 |
 | gain | 1.004 | 1.020 | 0.983 |
-| node A level (V) | 2.684 | 2.502 | 2.867 |
-| -3 dB bandwidth into the load (MHz) | 648 | 555 | 752 |
-| thermal error 4 ns after a full-scale step (mV) | -0.048 | -0.082 | 0.023 |
+| node A level (V) | 2.684 | 2.503 | 2.867 |
+| -3 dB bandwidth into the load (MHz) | 641 | 548 | 746 |
+| thermal error 4 ns after a full-scale step (mV) | -0.050 | -0.086 | -0.022 |
 | supply current including the stand-in (mA) | 11.6 | 10.4 | 12.9 |
 
-The third harmonic at the fast corner is 0.7 dB short of the plan's -66 dBc, because the thermal voltage is higher at 125 C. The whole record still shows 64.7 dB SFDR there.
+The third harmonic at the fast corner is 0.7 dB short of the plan's -66 dBc, because the thermal voltage is higher at 125 C. The whole record still shows more than 62 dB SFDR there.
 
 ## Open items of the first cut
 
