@@ -1,17 +1,17 @@
 # shroudhold
 
-shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10-bit, 100 MS/s converter. It follows the current-steered emitter-follower switch of Vorenkamp and Verdaasdonk. Hold-mode feedthrough through the switch's base-emitter capacitance is cancelled by replica npn13G2 junctions that couple each hold node to the opposite side's switch drive, so the cancelling capacitance tracks the switch over process, bias and temperature. The circuit is hand-written SPICE in `cells/`, and every figure below comes from ngspice on the kit's transistor models.
+shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10-bit, 100 MS/s converter. It follows the current-steered emitter-follower switch of Vorenkamp and Verdaasdonk. Hold-mode feedthrough through the switch's base-emitter capacitance is cancelled by replica npn13G2 junctions that couple each hold node to the opposite side's switch drive, so the cancelling capacitance tracks the switch over process, bias and temperature. The circuit is hand-written SPICE in `cells/`. The switch core th_core is drawn in Magic by one script, and every whole-IP bench simulates its extracted netlist with the other four blocks as schematics. Every figure below comes from ngspice on the kit's transistor models.
 
 ## Block diagram
 
 ```
               VCC 3.1 to 3.5 V
   VINP --+  +------------+  AP  +-------------------------------+  HP  +------------+
-         +->| th_inbuf   |----->| th_core                       |----->| th_outbuf  |--> VOUTP
+         +->| th_inbuf   |----->| th_core (drawn)               |----->| th_outbuf  |--> VOUTP
   VINN --+  | degenerated|  AN  | Q5 followers, Q6/Q7 steering  |  HN  | emitter    |--> VOUTN
             | pair, 150R |----->| 1 pF cap_cmim holds           |----->| followers  |
-            +------------+      | replica strings B5N->HP,      |      +------------+
-                 ^   ^          |   B5P->HN                     |            ^
+            +------------+      | replica strings AN->HP,       |      +------------+
+                 ^   ^          |   AP->HN (5 junctions each)   |            ^
                  |   |          +-------------------------------+            |
                  |   |                  ^ SAMP      ^ HOLD                   |
   CLK, CLKB -----|---|-------->+----------------------+                      |
@@ -23,37 +23,46 @@ shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10
                      +-----------+
 ```
 
+Each hold node is coupled to the opposite side's node A through eight strings of five npn13G2 junctions (seven of Nx=10 and one trim string of Nx=5), each with its collector on its base. Node A carries the same signal as Q5's base in hold without its hold step, so the strings cancel Q5's base-emitter coupling without adding to the pedestal.
+
 ## Results
 
-Figures are from the transistor schematics with estimated wire loads (nothing is drawn yet). They come from `signoff run` in CI on the circuit of this commit, whose table is `build/signoff/shroudhold/spec/table.md`, and from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` for the figures of each corner. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
+The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` on the circuit of this commit, with the extracted th_core and the other blocks as schematics with estimated wire loads. The pedestal comes from the 30-sample mismatch run of `signoff run` in CI, whose table is `build/signoff/shroudhold/spec/table.md`. The core's own row comes from `signoff run signoff/th_core.toml`, which simulates the extracted core alone. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| feedthrough, 47 MHz (dB) | at least 60 | 78.6 | 77.5 | 79.9 | met on the schematic, extraction pending |
-| acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.41 | 4.51 | 2.83 | missed at slow |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | 0.94, 2.54 | 0.83, 2.59 | 0.85, 2.44 | missed (3 sigma about 8 mV); 29, 30 and 29 of 30 samples ran |
-| SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 70.7 | 64.7 | met |
-| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.19 / 0.15 | 0.21 / 0.12 | 0.17 / 0.15 | met |
-| npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.31 / 1.31 | 1.36 / 1.37 | 1.22 / 1.22 | met |
-| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | met |
-| SNDR of the record (dB) | at least 56 | 66.2 | 69.9 | 64.7 | met (sampling_tt, sampling) |
-| reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | met |
-| reference start-up (us) | at most 2 | 0.084 | 0.084 | 0.090 | met |
-| model feedthrough error (dB) | at most 3 | | | | model not built |
-| stretch: feedthrough (dB) | at least 70 | 78.6 | 77.5 | 79.9 | met |
-| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 62.2 | 61.8 | 61.4 | met |
+| row | limit | tt | slow | fast | netlist | status |
+|---|---|---|---|---|---|---|
+| feedthrough, 47 MHz (dB) | at least 60 | 71.5 | 64.9 | 66.6 | extracted core | met |
+| acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.08 | 3.58 | 2.64 | extracted core | met |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | PED_TT | PED_SLOW | PED_FAST | extracted core | missed, open with three attempts |
+| SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 72.0 | 63.7 | extracted core | met |
+| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.12 / 0.71 | 0.22 / 0.86 | 0.08 / 0.55 | extracted core | met |
+| npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.24 / 1.29 | 1.12 / 1.13 | extracted core | met |
+| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | extracted core | met |
+| SNDR of the record (dB) | at least 56 | 66.2 | 71.8 | 63.6 | extracted core | met (sampling_tt, sampling) |
+| reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic | met |
+| reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | schematic | met |
+| core alone, feedthrough (dB) | at least 60 | 84.8 | 65.9 | 65.6 | extracted core | met |
+| model feedthrough error (dB) | at most 3 | | | | | model not built |
+| stretch: feedthrough (dB) | at least 70 | 71.5 | 64.9 | 66.6 | extracted core | missed at slow and fast |
+| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | NYQ_TT | NYQ_SLOW | NYQ_FAST | extracted core | NYQ_STATUS |
 
 The project adds rows of its own:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain of the record (V/V) | 0.9 to 1.1 | 1.015 | 1.032 | 0.993 | met |
+| gain of the record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | met |
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
-| off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.20 | 0.17 | 0.11 | met |
-| Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.00 | 1.08 | 0.89 | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.98 | 1.73 | missed, a stopped clock must not rest in hold |
+| off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
+| Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
+| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.70 | missed, a stopped clock must not rest in hold |
 
-The record bench also prints the held output's delay, 0.29 ns at tt. The stress bench prints the twice-full-scale case as its own figures (largest npn13G2 Vce 1.55 V at tt, 1.61 V at slow and 3.5 V). `signoff/pending` lists every row that is not met and every part not built yet.
+The drawn core measures 167.5 by 265.7 um (44,501 um2). signoff's DRC finds no error, its LVS matches all 100 devices and 9 ports, and extraction adds 1358 fF of wiring capacitance. The layout script's own geometry puts every N+ area within 5.8 um of a substrate tie (the kit allows 20 um).
+
+![th_core layout](doc/th_core_layout.png)
+
+The pedestal row is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.32 mV for 10 % of its area, and the four units a side that acquisition needs set a floor of 0.90 mV of sigma. The design notes give the budget and the three attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward. `signoff/pending` lists every row that is not met and every part not built yet.
+
+The single-block runs at the crossings of the ranges (slow transistors at 125 C, fast transistors at 3.1 V, and passives against transistors) met every figure. They are recorded in the design notes.
 
 ## Set-up and use
 
@@ -61,10 +70,10 @@ Two commands do all the work on a fresh machine:
 
 ```
 make tt      # the whole track-and-hold at typical: full-scale step and the 64-sample record
-make test    # unit tests, then signoff run on every configuration in signoff/, then the open items
+make test    # unit tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make corners`, `make mc` and `make blocks` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 503 s on 8 cores, 469 s of it in the specification check of `signoff run`.
+`make layout` draws the core into `build/core/th_core.gds`, and `make core` draws it, runs the core's own configuration (DRC, LVS, extraction and the core-alone feedthrough) and reruns feedthrough, acquisition and droop of the whole IP on the extracted core. `make corners`, `make mc` (the 30-sample pedestal run at the three corners), `make blocks` and `make crossings` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME
 
 ## Tools
 
@@ -74,9 +83,11 @@ make test    # unit tests, then signoff run on every configuration in signoff/, 
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and corners |
 | signoff | the project's sign-off. It runs the benches at each corner and judges every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | the measurement package `shroudhold` (post scripts of the benches) and its tests |
+| Magic 8.3 | draws the switch core from the script's placement and wiring |
+| KLayout Python module | builds the kit's device PCells for the layout script and draws its picture |
 | GNU make | the targets above |
 
-The measurement package uses numpy only. scipy and matplotlib are installed for the model and the datasheet plots, which are not built yet.
+signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS itself. The measurement package uses numpy only. scipy and matplotlib are installed for the model and the datasheet plots, which are not built yet.
 
 ## Layout of the repository
 
@@ -86,7 +97,9 @@ The measurement package uses numpy only. scipy and matplotlib are installed for 
 | `top/shroudhold.spice` | the top cell and its estimated wire loads `Cw_*` |
 | `benches/` | ngspice decks; `harness.inc` holds the supply, sources and the converter's sampling network |
 | `shroudhold/` | measurement code run by the benches' post scripts |
-| `tests/` | pytest tests of the measurement code |
-| `signoff/` | the signoff configuration, the locked limits and the open items |
+| `layout/th_core.py` | the script that draws the switch core |
+| `tests/` | pytest tests of the measurement code and the probe generator, `tests/cases/` their inputs, `tests/faults/` the planted faults |
+| `signoff/` | the configurations of the whole IP and of the drawn core, their locked limits and the open items; `signoff/crossings/` the crossings, outside CI |
 | `scripts/nodesets.py` | writes `benches/nodeset.inc` from the operating point of the `operating_point` bench |
+| `scripts/probes.py` | writes `benches/probes.inc`, a collector-emitter probe for every bipolar instance of the cells |
 | `doc/` | design notes and the design review record |

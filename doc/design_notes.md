@@ -20,11 +20,11 @@ The first cut keeps the plan's five blocks, ports and signal path. Where the siz
 
 ## Replica strings of three loaded B5 in track
 
-The acquire bench (with an ideal-source stand-in for th_inbuf) showed a differential error of 3 mV at 4 ns that decayed over about 20 ns. The error sat across R_B: the replica strings of three junctions ran at up to 0.55 V a junction in track and drew about 1 uA from the opposite B5 through R_B. The strings now have four junctions, which keeps each near 0.35 V in the steady track state.
+The acquire bench (with an ideal-source stand-in for th_inbuf) showed a differential error of 3 mV at 4 ns that decayed over about 20 ns. The error sat across R_B: the replica strings of three junctions ran at up to 0.55 V a junction in track and drew about 1 uA from the opposite B5 through R_B. The strings then got four junctions, which kept each near 0.35 V in the steady track state, and later moved to node A (see below).
 
 ## Feedthrough null moved with every change of Q5
 
-The null is set by the ratio of the replica network to Q5's base-emitter capacitance, less the substrate capacitance of the mid-nodes. Three strings of three Nx=3 devices nulled an Nx=2 Q5 (99 dB at tt with ideal drive). Four strings of four needed an effective Nx of 7.7 against an Nx=4 Q5. The final core has an Nx=8 Q5 and six strings of four Nx=10 devices. A sweep of the string count at the typical corner (feedthrough bench, whole circuit) gave 90.3 dB for six strings, 75.8 dB with a seventh Nx=1 string and 68.5 dB with a seventh Nx=2 string. That sweep ran before the simulator options below were settled. With them the replica mid-nodes start from other DC levels, and the same six strings read 78.6 dB at tt, 77.5 dB at slow and 79.9 dB at fast.
+The null is set by the ratio of the replica network to Q5's base-emitter capacitance, less the substrate capacitance of the mid-nodes. Three strings of three Nx=3 devices nulled an Nx=2 Q5 (99 dB at tt with ideal drive). Four strings of four needed an effective Nx of 7.7 against an Nx=4 Q5. The first cut had an Nx=8 Q5 and six strings of four Nx=10 devices, driven from B5. A sweep of the string count at the typical corner (feedthrough bench, whole circuit) gave 90.3 dB for six strings, 75.8 dB with a seventh Nx=1 string and 68.5 dB with a seventh Nx=2 string. That sweep ran before the simulator options below were settled. With them the replica mid-nodes start from other DC levels, and the same six strings read 78.6 dB at tt, 77.5 dB at slow and 79.9 dB at fast.
 
 ## Reversed replica strings did not cancel
 
@@ -48,7 +48,7 @@ With the plan's 300 ohm series resistor and 260 ohm loads the track time constan
 
 ## Thermal tails at 4 ns
 
-After the time constant was fixed, a falling step still left 0.6 to 0.8 mV at 4 ns. Runs with self-heating switched off one block at a time showed that the output followers (four Nx=4 devices a side) gave about 0.45 mV and Q5 (Nx=4) about 0.35 mV, while the input pair and Q7 gave nothing measurable. The followers are now eight Nx=8 devices a side and Q5 is Nx=8.
+After the time constant was fixed, a falling step still left 0.6 to 0.8 mV at 4 ns. Runs with self-heating switched off one block at a time showed that the output followers (four Nx=4 devices a side) gave about 0.45 mV and Q5 (Nx=4) about 0.35 mV, while the input pair and Q7 gave nothing measurable. The followers are now eight Nx=8 devices a side, and Q5 went to Nx=8 (later four Nx=1 units, see below).
 
 ## Offset sources at node A raised the third harmonic
 
@@ -95,12 +95,84 @@ The `inbuf` design bench loads th_inbuf with a stand-in of the core in track (fo
 
 The third harmonic at the fast corner is 0.7 dB short of the plan's -66 dBc, because the thermal voltage is higher at 125 C. The whole record still shows more than 62 dB SFDR there.
 
-## Open items of the first cut
+## Replica strings on B5 slowed acquisition when cold
 
-These were seen in the corner runs and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
+At the slow corner a full-scale step took 4.51 ns to settle within 0.5 mV. The replica strings were driven from the opposite B5, and at -40 C each junction sat near 0.66 V in track and leaked about 50 nA. Through R_B that left about 0.4 mV on B5, which settled with the mid-nodes long after the step. The strings now hang from the opposite node A, whose 150 ohm load takes their current, and A carries no hold step. The same step settles in 2.95 ns at the slow corner on the schematic.
 
-- The on-device base-collector forward voltage reaches 0.32 to 0.34 V at tt and fast (the plan allows 0.3 V, 0.4 V at -40 C).
-- The replica junctions reach 0.66 V forward at the slow corner in track, which leaves 0.31 V to conduction against the plan's 0.45 V.
+## Four-junction strings on A conducted at 125 C
+
+Driven from A, the strings sit at about Vbe plus the signal in both phases. With four junctions each junction reached about 0.3 V at 125 C and full scale, and the droop over 5 ns came to 1.01 mV at the fast corner and 1.15 mV at the slow corner run at 125 C. Five junctions a string hold each near 0.24 V, and the worst droop fell to 0.79 mV (tt at 125 C, schematic).
+
+## Q5 from unit devices and its thermal tail
+
+The kit draws every npn13G2 instance's area with a 10 % sigma whatever its Nx, so Q5 is built from repeated Nx=1 units whose draws average. Fewer units leave a larger self-heating tail from the charging pulse. At tt the acquire bench gave 11.7, 6.8, 4.8 and 2.5 ns for one, two, three and four units a side, so Q5 has four units.
+
+## Four Q7 units slowed the fast corner
+
+Q7 built from four npn13G2v Nx=1 units a side made the falling step at the fast corner take 4.27 to 4.79 ns, against 2.16 ns with two units. Q7 has two units.
+
+## Mismatch samples failed their operating point
+
+With the unit devices, 6 of 30 samples of the pedestal run at tt stopped with "Transient op failed, timestep too small", and in each the reference nodes ran to about -2.5 V before the failure. Skipping gmin and source stepping still failed 9 of 30. The pseudo-transient now skips both and takes 1 ns steps (`optran 1 0 0 1n 300n 50n`), and 30 of 30 samples run at every corner.
+
+## Replica null on the extracted core
+
+Five strings nulled the schematic (68.0 dB at tt), but the extracted core gave only 51.8 dB with them. Each Nx=10 replica carries about 4 fF of wiring from its mid-node to VSS and about 3.1 fF across the junction, and about 1.2 fF of A to hold coupling per side stays uncancelled inside the device cells. On the extracted core seven strings gave 66.9, 71.2 and 61.7 dB at tt, slow and fast, and eight gave 62.3, 57.9 and 74.7 dB. A trim string of Nx=5 devices beside the seven gives 71.5, 64.9 and 66.6 dB. The slow corner wants less replica capacitance and the fast corner more, so no trim reaches the 70 dB stretch at every corner.
+
+## Pedestal mismatch
+
+On the extracted core the 30-sample run gives a sigma of 1.41 mV at tt (mean -0.22 mV), 1.32 mV at slow and 1.40 mV at fast, so mean plus or minus 3 sigma reaches -4.44 mV against 2 mV. All 90 samples ran.
+
+The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. Perturbing one device group at a time (tt, nominal models, schematic) gives this budget. The sigma share takes the kit's own mismatch of each group.
+
+| group | perturbation | pedestal shift (mV) | instances | sigma share (mV) |
+|---|---|---|---|---|
+| one Q5 unit | +10 % of its area | -0.32 | 8 | 0.90 |
+| one Q7 unit | +10 % of its area | +0.33 | 4 | 0.66 |
+| Q6 of one side | +1.65 mV of threshold (its sigma) | +0.09 | 2 | 0.13 |
+| R_B of one side | +1 % (sigma 0.41 % at 2 um by 9.8 um) | +0.18 | 2 | 0.10 |
+| one output follower | +10 % of its area | -0.015 | 16 | 0.06 |
+| one replica | +10 % of its area | -0.007 | 70 | 0.06 |
+
+These add to about 1.13 mV, against the 1.3 to 1.4 mV measured. The rest is not assigned. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.90 mV of sigma (3 sigma 2.7 mV) before anything else.
+
+Three attempts were made on the row.
+
+1. Eight Nx=1 Q5 units with B5-driven replicas (first cut): sigma 1.46 mV at tt over 21 samples, and the operating point failed at 125 C.
+2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.41 mV at tt on the extracted core.
+3. A clock shifter with a weak SAMP sink and a replica steering pair that lets SAMP fall only after HOLD has turned a Q6-like device on. The common-mode hold step fell from 77 mV to 5 mV and the tail stayed near 0.7 V, but the Q7 and Q6 sensitivities stayed at 0.32 mV (one unit, +10 %) and 0.42 mV (+1 % width). Their difference appears 0.10 to 0.15 ns after the edge, while Q6 and Q7 share the tail and B5 moves by R_B times the shift of Q6's current before Q5 turns off. The pair also latched with both clock inputs stopped low, so it was not kept.
+
+Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7, 6.8 or 4.8 ns. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
+
+## Crossings of the ranges
+
+`make crossings` runs the shortest bench of each block once at four crossings outside the locked corners. th_clkshift and th_outbuf have no bench of their own, so the whole IP's full-scale step stands for them. The core is the extracted one, and the other blocks are schematics.
+
+| crossing | process, passives, HBTs | supply, temperature |
+|---|---|---|
+| slow_hot | ss, wcs, wcs | 3.1 V, 125 C |
+| fast_low | ff, bcs, bcs | 3.1 V, 125 C |
+| slow_bcs | ss, bcs, wcs | 3.1 V, -40 C |
+| fast_wcs | ff, wcs, bcs | 3.5 V, 125 C |
+
+| figure | limit | slow_hot | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| acquire.t_acq_ns | at most 4 | 3.75 | 2.69 | 2.72 | 3.54 |
+| core_feedthrough.atten_db | at least 60 | 63.8 | 64.5 | 65.2 | 68.0 |
+| bias.ir_spread_pct | at most 10 | 0.56 | 0.31 | 0.82 | 0.85 |
+| bias_loop.margin_db | at least 6 | 8.71 | 8.71 | 9.04 | 9.00 |
+| startup.t_start_us | at most 2 | 0.194 | 0.085 | 0.071 | 0.105 |
+| inbuf.hd3_dbc | at most -60 | -64.6 | -65.1 | -73.1 | -64.6 |
+
+Every block works at every crossing. The first run took the schematic core, whose replica count is not nulled, and read 47.6 to 51.6 dB of core feedthrough, so the crossings configuration now takes the drawn core as the main one does.
+
+## Open items
+
+These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
+
+- The on-device base-collector forward voltage reaches 0.31 V at tt and 3.5 V and 0.32 V at slow and 3.5 V (the plan allows 0.3 V, 0.4 V at -40 C).
+- The replica mid-nodes take their DC level from junction leakage and the 1 Tohm shunt, and at the slow corner one junction of a string reaches 0.66 V in track, which leaves about 0.3 V to conduction against the plan's 0.45 V.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
-- Acquisition takes 4.51 ns at the slow corner, where the rppd loads and the hold capacitors are at their high ends.
+- A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
+- At twice full scale the off switch junctions come 16 mV forward at the fast corner (stress bench, over-range figures). An input clamp is a known later addition.
 - A clock stopped in hold leaves Q5 at 1.7 to 2.0 V once the hold node droops onto it.
