@@ -1,4 +1,5 @@
-* operating-point guesses, written by scripts/nodesets.py from the tt operating point
+* operating-point guesses, written by scripts/nodesets.py from the tt operating point of the first cut
+* The guesses for the replica mid-nodes were taken out when the strings moved to node A.
 .nodeset v(xdut.an)={vdd-0.603} v(xdut.ap)={vdd-0.603} v(xdut.bloop)={vdd-0.918} v(xdut.hn)={vdd-1.407} v(xdut.hold)=0.832
 .nodeset v(xdut.hp)={vdd-1.407} v(xdut.nb)=0.832 v(xdut.pb)={vdd-1.043} v(xdut.samp)={vdd-1.542} v(xdut.vcas)={vdd-0.597}
 .nodeset v(xdut.xbias.cascode)=1.606 v(xdut.xbias.detect)={vdd-0.948} v(xdut.xbias.left)=0.755 v(xdut.xbias.level)={vdd-1.602} v(xdut.xbias.mirror)=0.725

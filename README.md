@@ -27,13 +27,13 @@ Each hold node is coupled to the opposite side's node A through eight strings of
 
 ## Results
 
-The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` on the circuit of this commit, with the extracted th_core and the other blocks as schematics with estimated wire loads. The pedestal comes from the 30-sample mismatch run of `signoff run` in CI, whose table is `build/signoff/shroudhold/spec/table.md`. The core's own row comes from `signoff run signoff/th_core.toml`, which simulates the extracted core alone. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
+The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` on the circuit of this commit, with the extracted th_core and the other blocks as schematics with estimated wire loads. The pedestal comes from `make mc`, 30 fixed-seed mismatch samples at each corner, all of which ran. CI's `signoff run` repeats the tt run and gives the same samples, with its table in `build/signoff/shroudhold/spec/table.md`. The core's own row comes from `signoff run signoff/th_core.toml`, which simulates the extracted core alone. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
 | feedthrough, 47 MHz (dB) | at least 60 | 71.5 | 64.9 | 66.6 | extracted core | met |
 | acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.08 | 3.58 | 2.64 | extracted core | met |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | PED_TT | PED_SLOW | PED_FAST | extracted core | missed, open with three attempts |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.19, 1.16 | -0.21, 1.07 | -0.16, 1.16 | extracted core | missed (3 sigma about 3.5 mV), open with three attempts |
 | SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 72.0 | 63.7 | extracted core | met |
 | droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.12 / 0.71 | 0.22 / 0.86 | 0.08 / 0.55 | extracted core | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.24 / 1.29 | 1.12 / 1.13 | extracted core | met |
@@ -44,7 +44,7 @@ The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slo
 | core alone, feedthrough (dB) | at least 60 | 84.8 | 65.9 | 65.6 | extracted core | met |
 | model feedthrough error (dB) | at most 3 | | | | | model not built |
 | stretch: feedthrough (dB) | at least 70 | 71.5 | 64.9 | 66.6 | extracted core | missed at slow and fast |
-| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | NYQ_TT | NYQ_SLOW | NYQ_FAST | extracted core | NYQ_STATUS |
+| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 62.1 | 60.9 | 60.9 | extracted core | met |
 
 The project adds rows of its own:
 
@@ -58,7 +58,7 @@ The project adds rows of its own:
 
 The drawn core measures 167.5 by 265.7 um (44,501 um2). signoff's DRC finds no error, its LVS matches all 100 devices and 9 ports, and extraction adds 1358 fF of wiring capacitance. The layout script's own geometry puts every N+ area within 5.8 um of a substrate tie (the kit allows 20 um).
 
-![th_core layout](doc/th_core_layout.png)
+![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
 The pedestal row is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.32 mV for 10 % of its area, and the four units a side that acquisition needs set a floor of 0.90 mV of sigma. The design notes give the budget and the three attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward. `signoff/pending` lists every row that is not met and every part not built yet.
 

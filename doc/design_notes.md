@@ -117,11 +117,11 @@ With the unit devices, 6 of 30 samples of the pedestal run at tt stopped with "T
 
 ## Replica null on the extracted core
 
-Five strings nulled the schematic (68.0 dB at tt), but the extracted core gave only 51.8 dB with them. Each Nx=10 replica carries about 4 fF of wiring from its mid-node to VSS and about 3.1 fF across the junction, and about 1.2 fF of A to hold coupling per side stays uncancelled inside the device cells. On the extracted core seven strings gave 66.9, 71.2 and 61.7 dB at tt, slow and fast, and eight gave 62.3, 57.9 and 74.7 dB. A trim string of Nx=5 devices beside the seven gives 71.5, 64.9 and 66.6 dB. The slow corner wants less replica capacitance and the fast corner more, so no trim reaches the 70 dB stretch at every corner.
+Five strings nulled the schematic (68.0 dB at tt), but the extracted core gave only 51.8 dB with them. Each Nx=10 replica carries about 4 fF of wiring from its mid-node to VSS and about 3.1 fF across the junction, and about 1.2 fF of A to hold coupling per side stays uncancelled inside the device cells. On the extracted core seven strings gave 66.9, 71.2 and 61.7 dB at tt, slow and fast, and eight gave 62.3, 57.9 and 74.7 dB. A trim string of Nx=5 devices beside the seven gives 71.5, 64.9 and 66.6 dB. The slow corner wants less replica capacitance and the fast corner more, so no trim reaches the 70 dB stretch at every corner. Note that the extracted netlist keeps only the replicas' geometry, so their self-heating is on there. They carry no bias current, and the operating point converged at every corner and sample.
 
 ## Pedestal mismatch
 
-On the extracted core the 30-sample run gives a sigma of 1.41 mV at tt (mean -0.22 mV), 1.32 mV at slow and 1.40 mV at fast, so mean plus or minus 3 sigma reaches -4.44 mV against 2 mV. All 90 samples ran.
+On the extracted core the 30-sample run of `make mc` gives a sigma of 1.16 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples.
 
 The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. Perturbing one device group at a time (tt, nominal models, schematic) gives this budget. The sigma share takes the kit's own mismatch of each group.
 
@@ -134,12 +134,12 @@ The hold edge itself sets most of it. At tt the hold node rises about 77 mV in c
 | one output follower | +10 % of its area | -0.015 | 16 | 0.06 |
 | one replica | +10 % of its area | -0.007 | 70 | 0.06 |
 
-These add to about 1.13 mV, against the 1.3 to 1.4 mV measured. The rest is not assigned. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.90 mV of sigma (3 sigma 2.7 mV) before anything else.
+These add to about 1.13 mV, against the 1.07 to 1.16 mV measured. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.90 mV of sigma (3 sigma 2.7 mV) before anything else.
 
 Three attempts were made on the row.
 
 1. Eight Nx=1 Q5 units with B5-driven replicas (first cut): sigma 1.46 mV at tt over 21 samples, and the operating point failed at 125 C.
-2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.41 mV at tt on the extracted core.
+2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.16 mV at tt on the extracted core (mean minus 3 sigma -3.65 mV).
 3. A clock shifter with a weak SAMP sink and a replica steering pair that lets SAMP fall only after HOLD has turned a Q6-like device on. The common-mode hold step fell from 77 mV to 5 mV and the tail stayed near 0.7 V, but the Q7 and Q6 sensitivities stayed at 0.32 mV (one unit, +10 %) and 0.42 mV (+1 % width). Their difference appears 0.10 to 0.15 ns after the edge, while Q6 and Q7 share the tail and B5 moves by R_B times the shift of Q6's current before Q5 turns off. The pair also latched with both clock inputs stopped low, so it was not kept.
 
 Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7, 6.8 or 4.8 ns. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
