@@ -73,7 +73,7 @@ make tt      # the whole track-and-hold at typical: full-scale step and the 64-s
 make test    # unit tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the core into `build/core/th_core.gds`, and `make core` draws it, runs the core's own configuration (DRC, LVS, extraction and the core-alone feedthrough) and reruns feedthrough, acquisition and droop of the whole IP on the extracted core. `make corners`, `make mc` (the 30-sample pedestal run at the three corners), `make blocks` and `make crossings` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. CI_TIME
+`make layout` draws the core into `build/core/th_core.gds`, and `make core` draws it, runs the core's own configuration (DRC, LVS, extraction and the core-alone feedthrough) and reruns feedthrough, acquisition and droop of the whole IP on the extracted core. `make corners`, `make mc` (the 30-sample pedestal run at the three corners), `make blocks` and `make crossings` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 28 min 50 s on 8 cores (1725 s in `make test`), 1570 s of it in the specification check of `signoff run` on the whole IP.
 
 ## Tools
 
