@@ -10,8 +10,9 @@ XRBN AN B5N VSS rppd w=2u l=9.8u
 
 * switch followers, four Nx=1 units a side
 * collector on A keeps Vce at its own Vbe
-* four units hold the charging heat to a 0.2 mV tail at 4 ns; each unit draws its own
-* emitter area, so the hold-edge charge of the four averages
+* fewer units leave a longer self-heating tail from the charging pulse (one to three units took
+* 11.7 to 4.8 ns to acquire at tt); each unit draws its own emitter area, so the hold-edge charge
+* of the four averages
 XQ5P_1 AP B5P HP VSS npn13G2 Nx=1
 XQ5P_2 AP B5P HP VSS npn13G2 Nx=1
 XQ5P_3 AP B5P HP VSS npn13G2 Nx=1
@@ -49,8 +50,8 @@ XMTN TAILN NB VSS VSS sg13_hv_nmos w=40u l=1u ng=8 m=12
 * The extracted core, whose mid-nodes carry about 4 fF of wiring each, nulls between seven and
 * eight Nx=10 strings. String 8 is a trim string of Nx=5 devices, and its Nx must match TRIM_NX in
 * layout/th_core.py.
-* They carry no bias current, so their self-heating is switched off. Left on, their thermal
-* nodes stall ngspice's operating point.
+* They carry no bias current, so their self-heating is switched off. Left on in the schematic,
+* their thermal nodes stalled ngspice's operating point.
 XR1P1 AN AN RP1A VSS npn13G2 Nx=10 selft=0
 XR1P2 RP1A RP1A RP1B VSS npn13G2 Nx=10 selft=0
 XR1P3 RP1B RP1B RP1C VSS npn13G2 Nx=10 selft=0
