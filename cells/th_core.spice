@@ -10,8 +10,8 @@ XRBN AN B5N VSS rppd w=2u l=9.8u
 
 * switch followers, four Nx=1 units a side
 * collector on A keeps Vce at its own Vbe
-* fewer units leave a longer self-heating tail from the charging pulse (one to three units took
-* 11.7 to 4.8 ns to acquire at tt); each unit draws its own emitter area, so the hold-edge charge
+* fewer units leave a longer self-heating tail from the charging pulse (three units took 4.46 ns
+* to acquire at the fast corner); each unit draws its own emitter area, so the hold-edge charge
 * of the four averages
 XQ5P_1 AP B5P HP VSS npn13G2 Nx=1
 XQ5P_2 AP B5P HP VSS npn13G2 Nx=1

@@ -76,8 +76,8 @@ covers it. Figures quoted elsewhere come from the benches named here.
    * - SR-2
      - Charging heat of the two Q5 leaves about 1 mV differential at 4 ns
      - serious
-     - Q5 from four Nx=1 units (one, two and three units take 11.7, 6.8 and 4.8 ns at tt), with
-       the replicas nulled again
+     - Q5 from four Nx=1 units (one and two units take 11.7 and 6.8 ns at tt, three take 4.46 ns
+       at the fast corner), with the replicas nulled again
      - ``acquire.t_acq_ns``
    * - SR-3
      - The track time constant includes the buffer load, about 0.62 ns, so acquisition takes 5 ns

@@ -33,7 +33,7 @@ The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slo
 |---|---|---|---|---|---|---|
 | feedthrough, 47 MHz (dB) | at least 60 | 71.5 | 64.9 | 66.6 | extracted core | met |
 | acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.08 | 3.58 | 2.64 | extracted core | met |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.19, 1.16 | -0.21, 1.07 | -0.16, 1.16 | extracted core | missed (3 sigma about 3.5 mV), open with three attempts |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.19, 1.16 | -0.21, 1.07 | -0.16, 1.16 | extracted core | missed (mean minus 3 sigma -3.65 mV at tt), open with three attempts |
 | SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 72.0 | 63.7 | extracted core | met |
 | droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.12 / 0.71 | 0.22 / 0.86 | 0.08 / 0.55 | extracted core | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.24 / 1.29 | 1.12 / 1.13 | extracted core | met |

@@ -13,7 +13,7 @@ The first cut keeps the plan's five blocks, ports and signal path. Where the siz
 | th_core | Rs of about 300 ohm | none | track time constant |
 | th_core | I_sw 0.8 mA, R_B 1.25 kohm (1.0 V) | 1.2 mA, 1.30 kohm (1.55 V), 2 um wide | reverse bias of the off Q5 at -40 C, slewing, mismatch of the B5 step |
 | th_core | Q5 Nx=1 | four Nx=1 units a side | thermal tail |
-| th_core | replicas 3 x 3 from B5 | seven strings of five Nx=10 junctions a side, from the opposite A | hold-edge charge, string conduction at 125 C, null on the extracted core |
+| th_core | replicas 3 x 3 from B5 | seven strings of five Nx=10 junctions and one trim string of five Nx=5 junctions a side, from the opposite A | hold-edge charge, string conduction at 125 C, null on the extracted core |
 | th_core | Q7 npn13G2 | two npn13G2v Nx=1 units a side | Vce in hold |
 | th_clkshift | pMOS or npn input pair | thin-oxide nMOS pair with hv cascodes, a reference gate that defaults to track, a level diode for SAMP and a MOS follower for HOLD | headroom at 3.1 V, a stopped clock driver, edge order |
 | th_outbuf | split followers | eight Nx=8 devices a side, collectors on an npn13G2v rail | thermal tail |
@@ -105,11 +105,11 @@ Driven from A, the strings sit at about Vbe plus the signal in both phases. With
 
 ## Q5 from unit devices and its thermal tail
 
-The kit draws every npn13G2 instance's area with a 10 % sigma whatever its Nx, so Q5 is built from repeated Nx=1 units whose draws average. Fewer units leave a larger self-heating tail from the charging pulse. At tt the acquire bench gave 11.7, 6.8, 4.8 and 2.5 ns for one, two, three and four units a side, so Q5 has four units.
+The kit draws every npn13G2 instance's area with a 10 % sigma whatever its Nx, so Q5 is built from repeated Nx=1 units whose draws average. Fewer units leave a larger self-heating tail from the charging pulse. With four Q7 units a side, the acquire bench (schematic) gave 11.7, 6.8 and 4.8 ns at tt for one, two and three Q5 units. With the two Q7 units that were kept, three Q5 units acquire in 2.46 ns at tt but 4.46 ns at the fast corner, and four units in 2.52, 2.95 and 2.14 ns at tt, slow and fast, so Q5 has four units.
 
 ## Four Q7 units slowed the fast corner
 
-Q7 built from four npn13G2v Nx=1 units a side made the falling step at the fast corner take 4.27 to 4.79 ns, against 2.16 ns with two units. Q7 has two units.
+Q7 built from four npn13G2v Nx=1 units a side made the falling step at the fast corner take 4.27 to 4.79 ns (acquire bench, schematic, with four-junction and five-junction strings), against 2.16 ns with two units. Q7 has two units.
 
 ## Mismatch samples failed their operating point
 
@@ -142,7 +142,7 @@ Three attempts were made on the row.
 2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.16 mV at tt on the extracted core (mean minus 3 sigma -3.65 mV).
 3. A clock shifter with a weak SAMP sink and a replica steering pair that lets SAMP fall only after HOLD has turned a Q6-like device on. The common-mode hold step fell from 77 mV to 5 mV and the tail stayed near 0.7 V, but the Q7 and Q6 sensitivities stayed at 0.32 mV (one unit, +10 %) and 0.42 mV (+1 % width). Their difference appears 0.10 to 0.15 ns after the edge, while Q6 and Q7 share the tail and B5 moves by R_B times the shift of Q6's current before Q5 turns off. The pair also latched with both clock inputs stopped low, so it was not kept.
 
-Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7, 6.8 or 4.8 ns. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
+Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7 or 6.8 ns at tt with one or two units, and 4.46 ns at the fast corner with three. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
 
 ## Crossings of the ranges
 
