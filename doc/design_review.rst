@@ -61,7 +61,8 @@ covers it. Figures quoted elsewhere come from the benches named here.
      - Noise target of 200 uV cannot close
      - moderate
      - Target 300 uV; track bandwidth set by the load resistor, as Rs is gone
-     - pending: the ``.noise`` estimate belongs to the model
+     - ``noise.total_uv`` (a ``.noise`` estimate, 295 uV at tt, 338 uV at the fast corner, over
+       the target there); ``model.noise_uv``
    * - DR-10
      - The buffer inverts
      - moderate
@@ -72,7 +73,8 @@ covers it. Figures quoted elsewhere come from the benches named here.
      - serious
      - th_clkshift selects track when both clock inputs are low; a stopped clock must rest
        with CLK high or both inputs low
-     - ``stopped_low.vce_max_v`` (row ``stopped_low``); ``stopped_hold.vce_max_v`` is pending
+     - ``stopped_low.vce_max_v`` (row ``stopped_low``); ``stopped_hold.vce_max_v`` stays open
+       after three attempts (design notes), and the datasheet forbids a clock at rest in hold
    * - SR-2
      - Charging heat of the two Q5 leaves about 1 mV differential at 4 ns
      - serious

@@ -260,8 +260,11 @@ def feedthrough(args, directory, report):
     )
 
 
-def acquire(args, directory, report):
-    data = load(directory, "acquire", ("clk", "outp", "outn"))
+def acquisition_steps(data, args):
+    """Both full-scale steps of an acquire waveform, each settled against its own final value.
+
+    Returns a dict from "rise" and "fall" to (track edge, step, final value, settling time).
+    """
     time = data["time"]
     vout = differential(data, "outp", "outn")
     rising, falling = clock.crossings(time, data["clk"])
@@ -276,7 +279,7 @@ def acquire(args, directory, report):
         )
 
     # Settle each step against its own final value
-    times = {}
+    steps = {}
     for event in events:
         final = waveform.mean_over(time, vout, event + args.settled - FINAL_SPAN, event + args.settled)
         if event - STEP_LEAD < time[0]:
@@ -288,13 +291,19 @@ def acquire(args, directory, report):
                 f"no full-scale step (at least {STEP_MIN} V)"
             )
         direction = "rise" if step > 0 else "fall"
-        if direction in times:
+        if direction in steps:
             raise MeasurementError(f"two {direction} steps, one of each expected")
-        times[direction] = settling_time(
-            time, vout, event, args.tol, final=final, stop=event + args.settled
-        )
-        report.note(f"t_acq_{direction}_ns: step {step:+.4g} V at {event * 1e9:.4g} ns")
+        settle = settling_time(time, vout, event, args.tol, final=final, stop=event + args.settled)
+        steps[direction] = (float(event), step, final, settle)
+    return steps
 
+
+def acquire(args, directory, report):
+    data = load(directory, "acquire", ("clk", "outp", "outn"))
+    steps = acquisition_steps(data, args)
+    for direction, (event, step, _, _) in steps.items():
+        report.note(f"t_acq_{direction}_ns: step {step:+.4g} V at {event * 1e9:.4g} ns")
+    times = {direction: values[3] for direction, values in steps.items()}
     report.figure("t_acq_ns", max(times.values()) * 1e9)
     report.figure("t_acq_rise_ns", times["rise"] * 1e9)
     report.figure("t_acq_fall_ns", times["fall"] * 1e9)

@@ -7,10 +7,11 @@ import numpy as np
 from .errors import MeasurementError
 
 
-def read(path, required_columns=(), min_rows=2):
+def read(path, required_columns=(), min_rows=2, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict from column name to a numpy array, with "time" first.
+    Returns a dict from column name to a numpy array, with the scale ("time", or the
+    frequency or sweep of an ac or dc file) first.
     """
     path = Path(path)
     if not path.is_file():
@@ -29,9 +30,9 @@ def read(path, required_columns=(), min_rows=2):
     rows = numbered[1:]
 
     # Check the header
-    if names[0] != "time":
+    if names[0] != scale:
         raise MeasurementError(
-            f"{path}: first column is '{names[0]}', expected 'time' "
+            f"{path}: first column is '{names[0]}', expected '{scale}' "
             "(write the file with wr_singlescale and wr_vecnames)"
         )
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -73,7 +74,7 @@ def read(path, required_columns=(), min_rows=2):
     if (step <= 0).any():
         row = int(np.argmax(step <= 0)) + 1
         raise MeasurementError(
-            f"{path}:{rows[row][0]}: time {table[row, 0]:.9g} does not increase "
+            f"{path}:{rows[row][0]}: {scale} {table[row, 0]:.9g} does not increase "
             f"from {table[row - 1, 0]:.9g}"
         )
 

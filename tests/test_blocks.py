@@ -1,0 +1,83 @@
+# Block runs of the model
+
+import numpy as np
+import pytest
+
+from shroudhold import MeasurementError, blocks, modelbench
+
+
+def test_printed_takes_the_last_value():
+    text = "r_load = 1.0e+02\nnoise\nr_load = 1.4956e+02\n"
+    assert blocks.printed(text, "r_load") == pytest.approx(149.56)
+
+
+@pytest.mark.parametrize("text", ["r_load_p = 3\n", "r_load = nan\n", ""])
+def test_printed_refuses_a_missing_or_bad_value(text):
+    with pytest.raises(MeasurementError):
+        blocks.printed(text, "r_load")
+
+
+def test_depletion_charge_of_a_constant_capacitance():
+    print("junction: 2 fF over 1.5 V is 3 fC")
+    base = np.linspace(1.0, 2.5, 16)
+    charge = blocks.depletion_charge(base, np.full(16, 2e-15), emitter=2.0, limit=0.55)
+    assert charge == pytest.approx(3e-15, rel=1e-9)
+
+
+def test_depletion_charge_holds_the_capacitance_past_the_limit():
+    print("junction: diffusion above the limit is replaced by the value at the limit")
+    base = np.linspace(0.0, 1.0, 101)
+    capacitance = np.where(base > 0.5, 1e-12, 1e-15)
+    charge = blocks.depletion_charge(base, capacitance, emitter=0.0, limit=0.5)
+    assert charge == pytest.approx(1e-15, rel=0.02)
+
+
+def ramp(values):
+    time = np.linspace(0, 2.2e-6, len(values))
+    return {"time": time, "vin": np.asarray(values, dtype=float), "ap": 2.7 + np.asarray(values) / 2}
+
+
+def test_at_input_reads_the_rising_ramp():
+    vin = np.concatenate((np.zeros(5), np.linspace(0, -0.6, 10), np.linspace(-0.6, 0.6, 200)))
+    data = ramp(vin)
+    data["time"] = np.concatenate((np.linspace(0, 20e-9, 5), np.linspace(21e-9, 120e-9, 10), np.linspace(121e-9, 2.12e-6, 200)))
+    assert blocks.at_input(data, "ap", 0.5) == pytest.approx(2.95, abs=1e-9)
+    assert blocks.at_input(data, "ap", -0.5) == pytest.approx(2.45, abs=1e-9)
+
+
+def test_at_input_refuses_a_ramp_short_of_full_scale():
+    data = ramp(np.linspace(-0.3, 0.3, 50))
+    with pytest.raises(MeasurementError, match="does not reach"):
+        blocks.at_input(data, "ap", 0.5)
+
+
+def test_kit_folder_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/libs.tech/ngspice/models/cornerHBT.lib hbt_typ\n")
+    assert str(blocks.kit_folder(header)) == "/kit/libs.tech/ngspice"
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(MeasurementError, match="no kit model library"):
+        blocks.kit_folder(header)
+
+
+def test_runner_refuses_a_missing_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/libs.tech/ngspice/models/cornerHBT.lib hbt_typ\n")
+    with pytest.raises(MeasurementError, match="no such file"):
+        blocks.Runner(tmp_path / "run", header, tmp_path / "cells.spice")
+
+
+def test_flatten_takes_the_cells_from_the_netlist():
+    print("model bench: the feedthrough deck is written out with the signoff netlist")
+    text = modelbench.flatten(modelbench.TRANSISTOR_BENCH, "/run/header.spice", "/run/cells.spice")
+    assert ".include /run/header.spice" in text
+    assert ".include /run/cells.spice" in text
+    assert ".subckt shroudhold" in text
+    assert "../cells/" not in text
+    assert "optran" in text
+    assert text.count(".include") == 2
+
+
+def test_model_bench_refuses_to_run_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert modelbench.main() == 1

@@ -1,6 +1,6 @@
 # shroudhold
 
-shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10-bit, 100 MS/s converter. It follows the current-steered emitter-follower switch of Vorenkamp and Verdaasdonk. Hold-mode feedthrough through the switch's base-emitter capacitance is cancelled by replica npn13G2 junctions that couple each hold node to the opposite side's switch drive, so the cancelling capacitance tracks the switch over process, bias and temperature. The circuit is hand-written SPICE in `cells/`. The switch core th_core is drawn in Magic by one script, and every whole-IP bench simulates its extracted netlist with the other four blocks as schematics. Every figure below comes from ngspice on the kit's transistor models.
+shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10-bit, 100 MS/s converter. It follows the current-steered emitter-follower switch of Vorenkamp and Verdaasdonk. Hold-mode feedthrough through the switch's base-emitter capacitance is cancelled by replica npn13G2 junctions that couple each hold node to the opposite side's switch drive, so the cancelling capacitance tracks the switch over process, bias and temperature. The circuit is hand-written SPICE in `cells/`. The switch core th_core is drawn in Magic by one script, and every whole-IP bench simulates its extracted netlist with the other four blocks as schematics. A Python model fitted to block runs at each corner carries the design to long records. Every figure below says whether it comes from ngspice on the kit's transistor models or from the model. The datasheet, written as a user guide, is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ Each hold node is coupled to the opposite side's node A through eight strings of
 
 ## Results
 
-The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` on the circuit of this commit, with the extracted th_core and the other blocks as schematics with estimated wire loads. The pedestal comes from `make mc`, 30 fixed-seed mismatch samples at each corner, all of which ran. CI's `signoff run` repeats the tt run and gives the same samples, with its table in `build/signoff/shroudhold/spec/table.md`. The core's own row comes from `signoff run signoff/th_core.toml`, which simulates the extracted core alone. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
+The figures come from `make corners`, `make mc` and `make model` on the circuit of this commit, recorded in `doc/results/`, and from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` for the other benches. The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). The pedestal comes from 30 fixed-seed mismatch samples at each corner, all of which ran. CI's `signoff run` repeats the tt run and gives the same samples, with its table in `build/signoff/shroudhold/spec/table.md`. The core's own row comes from `signoff run signoff/th_core.toml`, which simulates the extracted core alone. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures come from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slo
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic | met |
 | reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | schematic | met |
 | core alone, feedthrough (dB) | at least 60 | 84.8 | 65.9 | 65.6 | extracted core | met |
-| model feedthrough error (dB) | at most 3 | | | | | model not built |
+| model feedthrough error (dB) | at most 3 | 0.85 | 0.46 | 0.85 | model against extracted | met |
 | stretch: feedthrough (dB) | at least 70 | 71.5 | 64.9 | 66.6 | extracted core | missed at slow and fast |
 | stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 62.1 | 60.9 | 60.9 | extracted core | met |
 
@@ -54,13 +54,17 @@ The project adds rows of its own:
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
 | Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.70 | missed, a stopped clock must not rest in hold |
+| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.98 | 1.71 | missed after three attempts, the clock must not rest in hold |
+| rppd noise in .noise against 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | met |
+| model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | met (model) |
 
 The drawn core measures 167.5 by 265.7 um (44,501 um2). signoff's DRC finds no error, its LVS matches all 100 devices and 9 ports, and extraction adds 1358 fF of wiring capacitance. The layout script's own geometry puts every N+ area within 5.8 um of a substrate tie (the kit allows 20 um).
 
 ![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
-The pedestal row is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.32 mV for 10 % of its area, and the four units a side that acquisition needs set a floor of 0.90 mV of sigma. The design notes give the budget and the three attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward. `signoff/pending` lists every row that is not met and every part not built yet.
+Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.32 mV for 10 % of its area, and the four units a side that acquisition needs set a floor of 0.90 mV of sigma. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.98 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+
+The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.85 dB at every corner. Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
 The single-block runs at the crossings of the ranges (slow transistors at 125 C, fast transistors at 3.1 V, and passives against transistors) met every figure. They are recorded in the design notes.
 
@@ -73,7 +77,19 @@ make tt      # the whole track-and-hold at typical: full-scale step and the 64-s
 make test    # unit tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the core into `build/core/th_core.gds`, and `make core` draws it, runs the core's own configuration (DRC, LVS, extraction and the core-alone feedthrough) and reruns feedthrough, acquisition and droop of the whole IP on the extracted core. `make corners`, `make mc` (the 30-sample pedestal run at the three corners), `make blocks` and `make crossings` run the longer sweeps and the single-block benches while you design. CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 28 min 50 s on 8 cores (1725 s in `make test`), 1570 s of it in the specification check of `signoff run` on the whole IP.
+The other targets run the longer sweeps. Each writes its rows, missed ones and failed runs included, into `doc/results/`.
+
+| target | what it runs |
+|---|---|
+| `make corners` | the step, the record, feedthrough, droop and stress at tt, slow and fast (`doc/results/corners.md`) |
+| `make mc` | the pedestal over 30 fixed-seed mismatch samples at each corner (`doc/results/mc.md`) |
+| `make core` | draws the core, runs its own configuration (DRC, LVS, extraction and the core-alone feedthrough) and reruns feedthrough, acquisition and droop on the extracted core (`doc/results/core.md`) |
+| `make model` | the model bench at each corner and the model's table (`doc/results/model.md`) |
+| `make datasheet` | the plots in `doc/plots/` from the runs of `make corners`, `make mc` and `make model`, running whichever is missing |
+| `make layout` | draws the core into `build/core/th_core.gds` and its picture |
+| `make blocks`, `make crossings` | single-block benches at the corners and at the crossings of the ranges |
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 28 min 50 s on 8 cores (1725 s in `make test`), 1570 s of it in the specification check of `signoff run` on the whole IP.
 
 ## Tools
 
@@ -82,12 +98,12 @@ make test    # unit tests, the drawn core, then signoff run on every configurati
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and corners |
 | signoff | the project's sign-off. It runs the benches at each corner and judges every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | the measurement package `shroudhold` (post scripts of the benches) and its tests |
+| Python 3.11 with numpy, matplotlib and pytest | the measurement package `shroudhold` (post scripts of the benches), the model, the datasheet plots and their tests |
 | Magic 8.3 | draws the switch core from the script's placement and wiring |
 | KLayout Python module | builds the kit's device PCells for the layout script and draws its picture |
 | GNU make | the targets above |
 
-signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS itself. The measurement package uses numpy only. scipy and matplotlib are installed for the model and the datasheet plots, which are not built yet.
+signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS itself. The measurement package and the model use numpy, and the datasheet plots use matplotlib. The model's fits are least-squares polynomials, so scipy is not needed.
 
 ## Layout of the repository
 
@@ -95,11 +111,13 @@ signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS its
 |---|---|
 | `cells/` | one hand-written subcircuit per block |
 | `top/shroudhold.spice` | the top cell and its estimated wire loads `Cw_*` |
-| `benches/` | ngspice decks; `harness.inc` holds the supply, sources and the converter's sampling network |
-| `shroudhold/` | measurement code run by the benches' post scripts |
+| `benches/` | ngspice decks; `circuit.inc` holds the supply, sources and the converter's sampling network, and `harness.inc` adds the pseudo-transient operating point of the transient benches |
+| `shroudhold/` | measurement code run by the benches' post scripts, the noise post (`noise.py`), the model (`model.py`), its block runs and fits (`blocks.py`) and its bench (`modelbench.py`) |
 | `layout/th_core.py` | the script that draws the switch core |
-| `tests/` | pytest tests of the measurement code and the probe generator, `tests/cases/` their inputs, `tests/faults/` the planted faults |
+| `tests/` | pytest tests of the measurement code, the model, the scripts and the probe generator, `tests/cases/` their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the configurations of the whole IP and of the drawn core, their locked limits and the open items; `signoff/crossings/` the crossings, outside CI |
 | `scripts/nodesets.py` | writes `benches/nodeset.inc` from the operating point of the `operating_point` bench |
 | `scripts/probes.py` | writes `benches/probes.inc`, a collector-emitter probe for every bipolar instance of the cells |
-| `doc/` | design notes and the design review record |
+| `scripts/record.py` | writes a sweep's rows into `doc/results/` |
+| `scripts/datasheet.py` | draws the datasheet's plots into `doc/plots/` |
+| `doc/` | the datasheet, design notes, the design review record, the recorded sweeps (`results/`) and the plots (`plots/`) |

@@ -144,6 +144,24 @@ Three attempts were made on the row.
 
 Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7 or 6.8 ns at tt with one or two units, and 4.46 ns at the fast corner with three. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
 
+## Small-signal runs after the pseudo-transient operating point
+
+The first block runs of the model took their operating point from the harness's supply-ramp pseudo-transient (`optran`). Every ac analysis after it came out wrong: the buffer's small-signal gain read 0.17 against a static slope of 1.015, and the first `.noise` bench read a track gain of 0.89 against 1.01. The same deck without `optran` gave the right gain at tt, slow and fast. A second operating point after `optran` in the same run failed outright ("Transient op failed, timestep too small"). The cause is inside ngspice 45, which appears to keep state of the pseudo-transient into the later analysis. The model's decks now take the reference's levels (NB, PB, VCAS) from a run of th_bias alone and find their operating points by Newton's method, and the noise bench includes the whole IP without the harness's `optran` (`benches/circuit.inc`). Transient benches keep `optran`, because a transient alone is not affected.
+
+## Operating points of the model's hold runs at the fast corner
+
+The hold runs of the model first drove each port of the core in turn within one ngspice run. At the fast corner the third ac analysis and the full-scale operating points failed with NaN in every node ("The temperature limiting function received NaN"), while the first operating point of the same circuit converged. Each analysis now has a deck of its own, and the full-scale levels are reached by a dc sweep of one control voltage that carries the solution out from mid-scale. An isolated rppd driven by its own 1 V source made the noise deck's operating point fail at the fast corner in the same way, so R_B's resistance is now taken in the device-level junction deck. With the degeneration fault applied, the hold-edge transient failed its operating point at the fast corner, so that deck (a transient only) takes the pseudo-transient operating point.
+
+## Clock stopped in hold
+
+With the clock stopped in hold (CLK low, CLKB high) the hold nodes lose the output followers' base current, about 1.3 uA a side, and droop until Q5 conducts from its lowered base. Q5 then stands off up to 1.92 V at tt, 1.98 V at slow and 1.71 V at fast (`stopped_hold` bench), against the 1.5 V rating. Three attempts were made on the row.
+
+1. The clock shifter got a reference gate that outvotes both clock inputs when both are low, so a clock driver that stops low leaves the switch in track. The `stopped_low` row reads 1.08 to 1.20 V, but a clock stopped in hold is unchanged.
+2. A pMOS pull-up on each hold node (in th_outbuf, a 1 um by 1 um mirror from NB sized for about 2.5 uA) outweighs the base current. The stopped hold read 1.16 V at tt, but the hold nodes then rose until the output followers saturated (base-collector 0.72 V forward), Q5's base-emitter junction stood 1.72 V reverse and Q7 reached 1.93 V (`signoff sim` of stopped_hold at tt on a copy of the cells). Not kept.
+3. A catch clamp on each hold node, an sg13_hv_nmos follower from VCC whose gate sits at 0.645 VCC on an rppd divider, set to hold H above about VCC - 1.85 V. At the slow corner the stopped hold fell from 1.98 V to 1.77 V and the record was unchanged (SFDR 72.04 dB). Not kept, because it does not reach 1.5 V.
+
+Q5 stays under 1.5 V only while the hold node stays above the crest of node A less 1.5 V, which is VCC - 1.85 V. In normal operation the hold node comes down to A's trough less Q5's Vbe, VCC - 1.82 V at 3.1 V and -40 C. A clamp must therefore act within 30 mV of the lowest normal hold level, and a pull-up only moves the stress elsewhere. The row stays open at its best figure, and the datasheet makes a clock that never rests in hold a rule of use.
+
 ## Crossings of the ranges
 
 `make crossings` runs the shortest bench of each block once at four crossings outside the locked corners. th_clkshift and th_outbuf have no bench of their own, so the whole IP's full-scale step stands for them. The core is the extracted one, and the other blocks are schematics.
@@ -175,4 +193,3 @@ These were seen in the corner runs of the circuit as it stands (extracted core) 
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
 - At twice full scale the off switch junctions come 16 mV forward at the fast corner (stress bench, over-range figures). An input clamp is a known later addition.
-- A clock stopped in hold leaves Q5 at 1.7 to 2.0 V once the hold node droops onto it.
