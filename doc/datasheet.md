@@ -14,15 +14,15 @@ The IP runs from one 3.1 to 3.5 V supply over -40 to 125 C and takes the convert
 | CLK, CLKB | clock input | complementary 1.2 V CMOS (1.08 to 1.32 V swing), 100 MS/s, 50 % duty |
 | VOUTP, VOUTN | analog output | common mode about 1.13 V at 3.3 V and 27 C, 1 Vpp differential full scale, gain +1.0 |
 
-The input buffer presents the bases of its input pair, so a 50 ohm source per side is enough. Each output drives the converter's sampling network, characterized as 150 ohm in series with 0.5 pF plus 50 fF of routing.
+The input buffer presents the bases of its input pair, and you can drive it from a 50 ohm source per side. Each output drives the converter's sampling network, characterized as 150 ohm in series with 0.5 pF plus 50 fF of routing.
 
 ## Using the track-and-hold
 
 The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge, so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.19 to 0.31 ns. The reference starts by itself within 0.1 us after the supply is up.
 
-The clock must not stop with CLK low and CLKB high. A held value cannot be kept indefinitely, and once the hold node has drooped the switch device Q5 stands off up to 1.98 V, above the 1.5 V rating of npn13G2. A clock driver that stops with both inputs low is safe, because the clock shifter then selects track. An input beyond full scale is tolerated up to about twice full scale only for a short time. At twice full scale npn13G2 devices reach 1.73 V at the slow corner, and an input clamp ahead of the IP is advised where such faults can last.
+You must not stop the clock with CLK low and CLKB high. A held value cannot be kept indefinitely, and once the hold node has drooped the switch device Q5 stands off up to 1.98 V, above the 1.5 V rating of npn13G2. A clock driver that stops with both inputs low is safe, because the clock shifter then selects track. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
 
-The differential pedestal (hold step) is a fixed offset on each die, set mostly by device mismatch. It is not trimmed inside the IP, so the converter must remove it with its own offset calibration.
+The differential pedestal (hold step) is a fixed offset on each die, set mostly by device mismatch. It is not trimmed inside the IP, so you must remove it with the converter's own offset calibration.
 
 ## Blocks
 
