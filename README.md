@@ -33,7 +33,7 @@ The figures come from `make corners`, `make mc` and `make model` on the circuit 
 |---|---|---|---|---|---|---|
 | feedthrough, 47 MHz (dB) | at least 60 | 71.5 | 64.9 | 66.6 | extracted core | met |
 | acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.08 | 3.58 | 2.64 | extracted core | met |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.19, 1.16 | -0.21, 1.07 | -0.16, 1.16 | extracted core | missed (mean minus 3 sigma -3.65 mV at tt), open with three attempts |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.19, 1.15 | -0.21, 1.07 | -0.16, 1.16 | extracted core | missed (mean minus 3 sigma -3.65 mV at tt), open with three attempts |
 | SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 72.0 | 63.7 | extracted core | met |
 | droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.12 / 0.71 | 0.22 / 0.86 | 0.08 / 0.55 | extracted core | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.24 / 1.29 | 1.12 / 1.13 | extracted core | met |
@@ -54,7 +54,7 @@ The project adds rows of its own:
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
 | Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.98 | 1.71 | missed after three attempts, the clock must not rest in hold |
+| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.70 | missed after three attempts, the clock must not rest in hold |
 | rppd noise in .noise against 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | met (model) |
 
@@ -62,7 +62,7 @@ The drawn core measures 167.5 by 265.7 um (44,501 um2). signoff's DRC finds no e
 
 ![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
-Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.32 mV for 10 % of its area, and the four units a side that acquisition needs set a floor of 0.90 mV of sigma. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.98 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.32 mV for 10 % of its area, and the four units a side that acquisition needs set a floor of 0.90 mV of sigma. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.97 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
 
 The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.85 dB at every corner. Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
@@ -89,7 +89,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make layout` | draws the core into `build/core/th_core.gds` and its picture |
 | `make blocks`, `make crossings` | single-block benches at the corners and at the crossings of the ranges |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone took 28 min 50 s on 8 cores (1725 s in `make test`), 1570 s of it in the specification check of `signoff run` on the whole IP.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone with an empty HOME took 1877 s in `make test` on 8 cores, 1568 s of it in the specification check of `signoff run` on the whole IP and 123 s in its two planted faults.
 
 ## Tools
 

@@ -20,7 +20,7 @@ The input buffer presents the bases of its input pair, and you can drive it from
 
 The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge, so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.19 to 0.31 ns. The reference starts by itself within 0.1 us after the supply is up.
 
-You must not stop the clock with CLK low and CLKB high. A held value cannot be kept indefinitely, and once the hold node has drooped the switch device Q5 stands off up to 1.98 V, above the 1.5 V rating of npn13G2. A clock driver that stops with both inputs low is safe, because the clock shifter then selects track. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
+You must not stop the clock with CLK low and CLKB high. A held value cannot be kept indefinitely, and once the hold node has drooped the switch device Q5 stands off up to 1.97 V, above the 1.5 V rating of npn13G2. A clock driver that stops with both inputs low is safe, because the clock shifter then selects track. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
 
 The differential pedestal (hold step) is a fixed offset on each die, set mostly by device mismatch. It is not trimmed inside the IP, so you must remove it with the converter's own offset calibration.
 
@@ -65,7 +65,7 @@ The project adds rows of its own:
 | reference current times rppd, spread from -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | schematic, signoff run | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | extracted, make corners | met |
 | Vce after the clock driver stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | extracted, signoff run | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.98 | 1.71 | extracted, signoff run | missed |
+| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.70 | extracted, signoff run | missed |
 | rppd noise in .noise against 4kTR (ratio) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic, signoff run | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | model, make model | met |
 
@@ -132,6 +132,6 @@ The switch core th_core is drawn by `layout/th_core.py` and measures 167.5 by 26
 
 The pedestal misses its limit. Mean minus 3 sigma reaches -3.65 mV against ±2 mV, with a sigma of 1.07 to 1.16 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.32 mV for 10 % of its area. The four units that acquisition needs set a floor of 0.90 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.
 
-The clock must not rest in hold. A clock stopped in hold puts up to 1.98 V across Q5 (slow corner) once the hold node droops. A pull-up current on the hold nodes moved the stress onto Q5's base-emitter junction (1.72 V reverse) and saturated the output followers, and a clamp under the hold nodes can only act within 30 mV of the lowest normal hold level at 3.1 V and -40 C. The restriction therefore stands as a rule of use.
+The clock must not rest in hold. A clock stopped in hold puts up to 1.97 V across Q5 (slow corner) once the hold node droops. A pull-up current on the hold nodes moved the stress onto Q5's base-emitter junction (1.72 V reverse) and saturated the output followers, and a clamp under the hold nodes can only act within 30 mV of the lowest normal hold level at 3.1 V and -40 C. The restriction therefore stands as a rule of use.
 
 The stretch feedthrough of 70 dB is met at tt only (64.9 dB at slow and 66.6 dB at fast). The slow corner wants less replica capacitance and the fast corner more.

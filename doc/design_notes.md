@@ -121,7 +121,7 @@ Five strings nulled the schematic (68.0 dB at tt), but the extracted core gave o
 
 ## Pedestal mismatch
 
-On the extracted core the 30-sample run of `make mc` gives a sigma of 1.16 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples.
+On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples.
 
 The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. Perturbing one device group at a time (tt, nominal models, schematic) gives this budget. The sigma share takes the kit's own mismatch of each group.
 
@@ -139,7 +139,7 @@ These add to about 1.13 mV, against the 1.07 to 1.16 mV measured. Q5's share is 
 Three attempts were made on the row.
 
 1. Eight Nx=1 Q5 units with B5-driven replicas (first cut): sigma 1.46 mV at tt over 21 samples, and the operating point failed at 125 C.
-2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.16 mV at tt on the extracted core (mean minus 3 sigma -3.65 mV).
+2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.15 mV at tt on the extracted core (mean minus 3 sigma -3.65 mV).
 3. A clock shifter with a weak SAMP sink and a replica steering pair that lets SAMP fall only after HOLD has turned a Q6-like device on. The common-mode hold step fell from 77 mV to 5 mV and the tail stayed near 0.7 V, but the Q7 and Q6 sensitivities stayed at 0.32 mV (one unit, +10 %) and 0.42 mV (+1 % width). Their difference appears 0.10 to 0.15 ns after the edge, while Q6 and Q7 share the tail and B5 moves by R_B times the shift of Q6's current before Q5 turns off. The pair also latched with both clock inputs stopped low, so it was not kept.
 
 Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7 or 6.8 ns at tt with one or two units, and 4.46 ns at the fast corner with three. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
@@ -154,11 +154,11 @@ The hold runs of the model first drove each port of the core in turn within one 
 
 ## Clock stopped in hold
 
-With the clock stopped in hold (CLK low, CLKB high) the hold nodes lose the output followers' base current, about 1.3 uA a side, and droop until Q5 conducts from its lowered base. Q5 then stands off up to 1.92 V at tt, 1.98 V at slow and 1.71 V at fast (`stopped_hold` bench), against the 1.5 V rating. Three attempts were made on the row.
+With the clock stopped in hold (CLK low, CLKB high) the hold nodes lose the output followers' base current, about 1.3 uA a side, and droop until Q5 conducts from its lowered base. Q5 then stands off up to 1.92 V at tt, 1.97 V at slow and 1.70 V at fast (`stopped_hold` bench), against the 1.5 V rating. Three attempts were made on the row.
 
 1. The clock shifter got a reference gate that outvotes both clock inputs when both are low, so a clock driver that stops low leaves the switch in track. The `stopped_low` row reads 1.08 to 1.20 V, but a clock stopped in hold is unchanged.
 2. A pMOS pull-up on each hold node (in th_outbuf, a 1 um by 1 um mirror from NB sized for about 2.5 uA) outweighs the base current. The stopped hold read 1.16 V at tt, but the hold nodes then rose until the output followers saturated (base-collector 0.72 V forward), Q5's base-emitter junction stood 1.72 V reverse and Q7 reached 1.93 V (`signoff sim` of stopped_hold at tt on a copy of the cells). Not kept.
-3. A catch clamp on each hold node, an sg13_hv_nmos follower from VCC whose gate sits at 0.645 VCC on an rppd divider, set to hold H above about VCC - 1.85 V. At the slow corner the stopped hold fell from 1.98 V to 1.77 V and the record was unchanged (SFDR 72.04 dB). Not kept, because it does not reach 1.5 V.
+3. A catch clamp on each hold node, an sg13_hv_nmos follower from VCC whose gate sits at 0.645 VCC on an rppd divider, set to hold H above about VCC - 1.85 V. At the slow corner the stopped hold fell from 1.97 V to 1.77 V and the record was unchanged (SFDR 72.04 dB). Not kept, because it does not reach 1.5 V.
 
 Q5 stays under 1.5 V only while the hold node stays above the crest of node A less 1.5 V, which is VCC - 1.85 V. In normal operation the hold node comes down to A's trough less Q5's Vbe, VCC - 1.82 V at 3.1 V and -40 C. A clamp must therefore act within 30 mV of the lowest normal hold level, and a pull-up only moves the stress elsewhere. The row stays open at its best figure, and the datasheet makes a clock that never rests in hold a rule of use.
 
