@@ -215,14 +215,22 @@ def test_raw_refuses_a_damaged_file(tmp_path, how, message):
         rawfile.read(path, noise.DENSITY_PLOT)
 
 
+# Hand-written run files, written out by the test
+GARBLED_RAW = 'Title: * noise case\nDate: Thu Jan  1 00:00:01  1970\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency grid=3\n  1 onoise_spectrum voltage-density\nValues:\n 0\t1.0e+05\n\t1.0e-08\n\n 1\t1.0e+06\n\t1.0e-08\n'
+SHORT_RAW = 'Title: * noise case\nDate: Thu Jan  1 00:00:01  1970\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tonoise_spectrum\tvoltage-density\nValues:\n 0\t1.0e+05\n\t1.0e-08\n\n 1\t1.0e+06\n\t1.0e-08\n\n 2\t1.0e+07\n'
+
+
 @pytest.mark.parametrize(
-    "case, message",
-    [("missing.raw", "no such file"), ("garbled.raw", "is garbled"), ("short.raw", "short or garbled")],
+    "text, message",
+    [(None, "no such file"), (GARBLED_RAW, "is garbled"), (SHORT_RAW, "short or garbled")],
 )
-def test_raw_refuses_the_hand_written_cases(case, message):
-    print(f"case file {case}")
+def test_raw_refuses_the_hand_written_cases(tmp_path, text, message):
+    print(f"hand-written run file, expecting '{message}'")
+    path = tmp_path / "case.raw"
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(MeasurementError, match=message):
-        rawfile.read(CASES / case)
+        rawfile.read(path)
 
 
 def test_raw_refuses_too_few_points(tmp_path):
