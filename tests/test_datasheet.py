@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
 from shroudhold import model, modelbench, post  # noqa: E402
+from model_cases import base_parameters, spectrum_of  # noqa: E402
 
 PERIOD = 10e-9
 STEP = 25e-12
@@ -145,36 +146,16 @@ def pedestal_run(spec, corner):
 
 
 def parameter_data(corner):
-    def flat(value):
-        return [[value, 0.0]] * 4
-
-    return {
-        "corner": corner,
-        "temperature_c": 27.0,
-        "vdd_v": 3.3,
-        "frequency_hz": [1e6, 1e7, 1e8, 1e9],
-        "g_in": [[1.0, 0.0], [1.0, 0.0], [0.9, -0.2], [0.5, -0.4]],
-        "g_out": flat(1.0),
-        "c_q5_p_f": flat(10e-15),
-        "c_q5_n_f": flat(10e-15),
-        "c_rep_p_f": flat(9.2e-15),
-        "c_rep_n_f": flat(9.2e-15),
-        "c_hold_f": flat(1e-12),
-        "r_load_ohm": 150.0,
-        "r_emitter_ohm": 20.0,
-        "r_base_ohm": 500.0,
-        "leak_high_a": [-1.3e-6, -1.1e-6],
-        "leak_low_a": [-1.0e-6, -1.0e-6],
-        "hold_step_v": [0.050, 0.049],
-        "q5_unit_c": 4e-15,
-        "q7_unit_c": 2e-15,
-        "q5_units": 4,
-        "q7_units": 2,
-        "buffer_poly": [0.0, 1.0, 0.0, -0.004 if corner == "tt" else -0.002],
-        "follower_poly": [0.0, 1.0],
-        "output_poly": [0.0, 1.0],
-        "buffer_noise_v2_hz": 1e-17,
-    }
+    return base_parameters(
+        corner=corner,
+        temperature_c=27.0,
+        g_in=[[1.0, 0.0], [1.0, 0.0], [0.9, -0.2], [0.5, -0.4]],
+        c_rep_p_f=spectrum_of(9.2e-15),
+        c_rep_n_f=spectrum_of(9.2e-15),
+        r_emitter_ohm=20.0,
+        r_base_ohm=500.0,
+        buffer_poly=[0.0, 1.0, 0.0, -0.004 if corner == "tt" else -0.002],
+    )
 
 
 def model_run(folder, corner):
