@@ -82,12 +82,7 @@ def read_figures(path, strict=True):
     log also holds progress lines, which are skipped when strict is off.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = waveform.read_lines(path)
 
     figures = {}
     for number, line in enumerate(lines, start=1):

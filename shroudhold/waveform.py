@@ -7,6 +7,17 @@ import numpy as np
 from .errors import MeasurementError
 
 
+def read_lines(path):
+    """Lines of a text file, or an error that names the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+
 def read(path, required_columns=(), min_rows=2, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -14,12 +25,7 @@ def read(path, required_columns=(), min_rows=2, scale="time"):
     frequency or sweep of an ac or dc file) first.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_lines(path)
 
     # Split the header from the rows
     numbered = [(number, line.split()) for number, line in enumerate(lines, start=1)]
