@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from shroudhold import clock, model, post, spectrum, waveform  # noqa: E402
-from shroudhold.errors import MeasurementError  # noqa: E402
+from shroudhold.errors import MeasurementError, report  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 LIMITS = ROOT / "signoff" / "shroudhold.limits.toml"
@@ -596,12 +596,7 @@ def run(args):
 
 def main(argv=None):
     args = parse(argv)
-    try:
-        run(args)
-    except MeasurementError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("datasheet", lambda: run(args))
 
 
 if __name__ == "__main__":

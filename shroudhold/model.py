@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spectrum
-from .errors import MeasurementError
+from .errors import MeasurementError, report
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -355,14 +355,13 @@ def main(argv=None):
     )
     parser.add_argument("parameters", nargs="+", help="parameter files (parameters.json)")
     args = parser.parse_args(argv)
-    try:
+
+    def tables():
         for path in args.parameters:
             print(table(load(path)))
             print()
-    except MeasurementError as error:
-        print(f"shroudhold.model: {error}", file=sys.stderr)
-        return 2
-    return 0
+
+    return report("shroudhold.model", tables, failure=2)
 
 
 if __name__ == "__main__":

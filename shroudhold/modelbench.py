@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import blocks, model, post
-from .errors import MeasurementError
+from .errors import MeasurementError, report
 
 ROOT = blocks.ROOT
 TRANSISTOR_BENCH = ROOT / "benches" / "feedthrough.sp"
@@ -112,12 +112,7 @@ def run():
 
 
 def main():
-    try:
-        run()
-    except MeasurementError as error:
-        print(f"shroudhold.modelbench: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("shroudhold.modelbench", run)
 
 
 if __name__ == "__main__":
