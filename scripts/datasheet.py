@@ -374,12 +374,16 @@ def plot_record_spectrum(records, colors, path):
         f"{len(first.values)}-sample record, {post.RECORD_FREQUENCIES['record'] / 1e6:g} MHz at "
         f"{first.rate / 1e6:g} MS/s (schematic blocks, extracted core)"
     )
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power (dBFS)")
-    axes.set_xlim(0, first.rate / 2e6)
-    axes.set_ylim(FLOOR_DB, 10)
+    spectrum_axes(axes, first.rate)
     axes.legend(loc="upper right")
     save(chart, path)
+
+
+def spectrum_axes(axes, rate):
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_xlim(0, rate / 2e6)
+    axes.set_ylim(FLOOR_DB, 10)
 
 
 def plot_model_spectrum(run, corner, colors, path):
@@ -392,10 +396,7 @@ def plot_model_spectrum(run, corner, colors, path):
         f"{len(held)}-sample record, {frequency / 1e6:.2f} MHz at {model.SAMPLE_RATE / 1e6:g} MS/s, "
         f"{corner}, SFDR {sfdr:.1f} dB (model)"
     )
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power (dBFS)")
-    axes.set_xlim(0, model.SAMPLE_RATE / 2e6)
-    axes.set_ylim(FLOOR_DB, 10)
+    spectrum_axes(axes, model.SAMPLE_RATE)
     save(chart, path)
 
 
