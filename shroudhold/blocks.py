@@ -13,14 +13,11 @@ from .errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-BOLTZMANN = 1.380649e-23
-
 # Full scale is 1 Vpp differential
 FULL_SCALE = 0.5
 INPUT_COMMON_MODE = 1.6
 
 # Frequencies of the small-signal runs
-TONE = 47e6
 SWEEP = "dec 20 1e6 3e9"
 LOW = 1e6
 # The buffer's noise is white here, well below the track bandwidth
@@ -52,15 +49,6 @@ osdi {kit}/osdi/psp103.osdi
 osdi {kit}/osdi/psp103_nqs.osdi
 osdi {kit}/osdi/r3_cmc.osdi
 osdi {kit}/osdi/mosvar.osdi
-"""
-
-# The whole IP's converter load and its routing
-LOAD = """RLP voutp lp 150
-CLP lp 0 0.5p
-CRP voutp 0 50f
-RLN voutn ln 150
-CLN ln 0 0.5p
-CRN voutn 0 50f
 """
 
 CONTROL_HEAD = """.control
@@ -126,13 +114,19 @@ def kit_folder(header):
     raise MeasurementError(f"{header}: no kit model library found")
 
 
-def wire_loads():
-    """The estimated wire loads of the top cell, as its Cw_ lines."""
-    top = ROOT / "top" / "shroudhold.spice"
-    lines = [line for line in top.read_text().splitlines() if line.lower().startswith("cw_")]
+def netlist_lines(path, prefixes):
+    """Lines of a netlist whose instance names start with one of prefixes."""
+    lines = [line for line in path.read_text().splitlines() if line.lower().startswith(prefixes)]
     if not lines:
-        raise MeasurementError(f"{top}: no wire loads found")
-    return "\n".join(line.replace(" VSS ", " 0 ") for line in lines) + "\n"
+        raise MeasurementError(f"{path}: no {' or '.join(prefixes)} lines found")
+    return lines
+
+
+def loads():
+    """The converter's sampling network of the benches and the top cell's estimated wire loads."""
+    network = netlist_lines(ROOT / "benches" / "circuit.inc", ("rlp", "clp", "crp", "rln", "cln", "crn"))
+    wires = netlist_lines(ROOT / "top" / "shroudhold.spice", ("cw_",))
+    return "\n".join(network + [line.replace(" VSS ", " 0 ") for line in wires]) + "\n"
 
 
 def printed(text, name):
@@ -176,7 +170,7 @@ VCKB clkb 0 0
 xin vcc 0 vinp vinn nb pb vcas ap an th_inbuf
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
-{LOAD}{wire_loads()}
+{loads()}
 * differential input through 50 ohm per side
 VCM cm 0 {INPUT_COMMON_MODE}
 {drive}
@@ -256,7 +250,7 @@ VCK clk 0 0
 VCKB clkb 0 {{vclk}}
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
-{LOAD}{wire_loads()}"""
+{loads()}"""
 
 
 def hold_deck(levels, level="mid", driven=None, output=None):
@@ -333,7 +327,7 @@ def edge_deck(levels):
 xin vcc 0 vinp vinn nb pb vcas ap an th_inbuf
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
-{LOAD}{wire_loads()}
+{loads()}
 VSP sp 0 {INPUT_COMMON_MODE}
 VSN sn 0 {INPUT_COMMON_MODE}
 RSP sp vinp 50
