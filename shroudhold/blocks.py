@@ -134,7 +134,10 @@ def printed(text, name):
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
     if not found:
         raise MeasurementError(f"ngspice printed no {name}")
-    value = float(found[-1])
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"{name} came out as {found[-1]!r}") from None
     if not math.isfinite(value):
         raise MeasurementError(f"{name} came out as {value}")
     return value

@@ -11,7 +11,7 @@ def test_printed_takes_the_last_value():
     assert blocks.printed(text, "r_load") == pytest.approx(149.56)
 
 
-@pytest.mark.parametrize("text", ["r_load_p = 3\n", "r_load = nan\n", ""])
+@pytest.mark.parametrize("text", ["r_load_p = 3\n", "r_load = nan\n", "r_load = 1.5e+0x2\n", ""])
 def test_printed_refuses_a_missing_or_bad_value(text):
     with pytest.raises(MeasurementError):
         blocks.printed(text, "r_load")
