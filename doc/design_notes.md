@@ -146,7 +146,7 @@ Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78
 
 ## Small-signal runs after the pseudo-transient operating point
 
-The first block runs of the model took their operating point from the harness's supply-ramp pseudo-transient (`optran`). Every ac analysis after it came out wrong: the buffer's small-signal gain read 0.17 against a static slope of 1.015, and the first `.noise` bench read a track gain of 0.89 against 1.01. The same deck without `optran` gave the right gain at tt, slow and fast. A second operating point after `optran` in the same run failed outright ("Transient op failed, timestep too small"). The cause is inside ngspice 45, which appears to keep state of the pseudo-transient into the later analysis. The model's decks now take the reference's levels (NB, PB, VCAS) from a run of th_bias alone and find their operating points by Newton's method, and the noise bench includes the whole IP without the harness's `optran` (`benches/circuit.inc`). Transient benches keep `optran`, because a transient alone is not affected.
+The first block runs of the model took their operating point from the harness's supply-ramp pseudo-transient (`optran`). Every ac analysis after it came out wrong. In the model's track run at tt (extracted core) the buffer's small-signal gain read 0.17 against a static slope of 1.015, and the first `.noise` bench read a track gain of 0.89 against 1.01 at tt. The same deck without `optran` gave the right gain at tt, slow and fast. A second operating point after `optran` in the same run failed outright ("Transient op failed, timestep too small"). The cause is inside ngspice 45, which appears to keep state of the pseudo-transient into the later analysis. The model's decks now take the reference's levels (NB, PB, VCAS) from a run of th_bias alone and find their operating points by Newton's method, and the noise bench includes the whole IP without the harness's `optran` (`benches/circuit.inc`). Transient benches keep `optran`, because a transient alone is not affected.
 
 ## Operating points of the model's hold runs at the fast corner
 
@@ -158,7 +158,7 @@ With the clock stopped in hold (CLK low, CLKB high) the hold nodes lose the outp
 
 1. The clock shifter got a reference gate that outvotes both clock inputs when both are low, so a clock driver that stops low leaves the switch in track. The `stopped_low` row reads 1.08 to 1.20 V, but a clock stopped in hold is unchanged.
 2. A pMOS pull-up on each hold node (in th_outbuf, a 1 um by 1 um mirror from NB sized for about 2.5 uA) outweighs the base current. The stopped hold read 1.16 V at tt, but the hold nodes then rose until the output followers saturated (base-collector 0.72 V forward), Q5's base-emitter junction stood 1.72 V reverse and Q7 reached 1.93 V (`signoff sim` of stopped_hold at tt on a copy of the cells). Not kept.
-3. A catch clamp on each hold node, an sg13_hv_nmos follower from VCC whose gate sits at 0.645 VCC on an rppd divider, set to hold H above about VCC - 1.85 V. At the slow corner the stopped hold fell from 1.97 V to 1.77 V and the record was unchanged (SFDR 72.04 dB). Not kept, because it does not reach 1.5 V.
+3. A catch clamp on each hold node, an sg13_hv_nmos follower from VCC whose gate sits at 0.645 VCC on an rppd divider, set to hold H above about VCC - 1.85 V. At the slow corner the stopped hold fell from 1.97 V to 1.77 V and the record was unchanged (SFDR 72.04 dB), from `signoff sim` of stopped_hold and record on a copy of the cells with the extracted core. Not kept, because it does not reach 1.5 V.
 
 Q5 stays under 1.5 V only while the hold node stays above the crest of node A less 1.5 V, which is VCC - 1.85 V. In normal operation the hold node comes down to A's trough less Q5's Vbe, VCC - 1.82 V at 3.1 V and -40 C. A clamp must therefore act within 30 mV of the lowest normal hold level, and a pull-up only moves the stress elsewhere. The row stays open at its best figure, and the datasheet makes a clock that never rests in hold a rule of use.
 
@@ -193,3 +193,4 @@ These were seen in the corner runs of the circuit as it stands (extracted core) 
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
 - At twice full scale the off switch junctions come 16 mV forward at the fast corner (stress bench, over-range figures). An input clamp is a known later addition.
+- On an earlier draft of the core, signoff's DRC passed a 0.20 um Metal1 space between two lines wider than 0.3 um over a 1.2 um run, where the kit's M1.e asks 0.22 um. The present layout does not reproduce it, so nothing stands open under it. The layout script's own figure reads 0.325 um on Metal1 (inside the kit's npn13G2v cell) and at least 0.50 um on Metal2 to 5.
