@@ -11,7 +11,7 @@ MC_RUN := $(RUNS)/shroudhold.sim.pedestal/spec
 MODEL_RUN := $(RUNS)/shroudhold.sim.model/spec
 CORE_RUN := $(RUNS)/shroudhold.sim.feedthrough+acquire+droop/spec
 
-.PHONY: tt corners mc blocks crossings nodesets layout core model datasheet test pytest signoff
+.PHONY: tt corners mc pedestal-budget blocks crossings nodesets layout core model datasheet test pytest signoff
 
 # whole track-and-hold at typical: full-scale step and the 64-sample record
 tt: layout
@@ -33,6 +33,10 @@ mc: layout
 	$$command > build/mc.log 2>&1; status=$$?; \
 	$(PYTHON) scripts/record.py mc "$$command" build/mc.log $$status $(MC_RUN)
 
+# each device group's share of the pedestal sigma at tt, against the last make mc run
+pedestal-budget:
+	$(PYTHON) scripts/pedestal_budget.py
+
 # model fitted at every corner against the transistors, recorded in doc/results
 model: layout
 	mkdir -p build
@@ -48,9 +52,12 @@ model: layout
 blocks:
 	signoff sim $(CONFIG) inbuf bias bias_loop startup noise --corner $(CORNERS)
 
-# single-block benches at the crossings of the ranges, outside CI
+# single-block benches at the crossings of the ranges, outside CI, recorded in doc/crossings.md
 crossings: layout
-	signoff sim signoff/crossings/crossings.toml bias startup bias_loop inbuf core_feedthrough acquire --corner slow_hot,fast_low,slow_bcs,fast_wcs
+	mkdir -p build
+	command="signoff sim signoff/crossings/crossings.toml bias startup bias_loop inbuf core_feedthrough acquire -j 3"; \
+	$$command > build/crossings.log 2>&1; status=$$?; \
+	$(PYTHON) scripts/record.py crossings "$$command" build/crossings.log $$status "$(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+acquire/spec" --config signoff/crossings/crossings.toml
 
 # draw the switch core
 layout:

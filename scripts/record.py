@@ -2,28 +2,53 @@
 # Record a sweep's results
 
 import argparse
+import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROW = re.compile(r"^(?:row \S+, .*|\S+ \S+ mismatch: .*|SIGNOFF \S+.*|Not a sign-off\..*)$", re.MULTILINE)
+RUN = re.compile(r"^(\w+) (\w[\w.+-]*): (.*)$", re.MULTILINE)
+FIGURE = re.compile(r"(\w+)=(\S+)")
+NETLISTS = re.compile(r"^Not a sign-off\. (?:Schematic of (.*?)|.*?); runs in (\S+)$", re.MULTILINE)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write a make target's table and rows into doc/results.")
-    parser.add_argument("name", help="make target, names the results file")
+    parser = argparse.ArgumentParser(description="Write a make target's table and rows into doc/results, or the crossings page into doc.")
+    parser.add_argument("name", help="make target, names the results file; crossings writes doc/crossings.md")
     parser.add_argument("command", help="the command that made the run")
     parser.add_argument("log", type=Path, help="output of the command")
     parser.add_argument("status", type=int, help="exit status of the command")
     parser.add_argument("spec", type=Path, nargs="?", help="the run's spec folder, with table.md")
     parser.add_argument("--extra", type=Path, action="append", default=[], help="more markdown to append")
-    parser.add_argument("--out", type=Path, default=Path("doc/results"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/crossings/crossings.toml"), help="configuration of the crossings run")
+    parser.add_argument("--out", type=Path, help="folder of the record (default doc/results, doc for crossings)")
     args = parser.parse_args()
 
     # Gather what the run left
+    text = args.log.read_text(errors="replace") if args.log.is_file() else ""
+    if args.name == "crossings":
+        lines, complete = crossings_page(args, text)
+        out = args.out or Path("doc")
+    else:
+        lines, complete = results_page(args, text)
+        out = args.out or Path("doc/results")
+
+    # Write the record
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / f"{args.name}.md"
+    target.write_text("\n".join(lines))
+    print(f"record: wrote {target}")
+    if not complete:
+        print(f"record: the run of make {args.name} is incomplete", file=sys.stderr)
+        return 1
+    return 0
+
+
+def results_page(args, text):
     # signoff sim exits 1 when a row is missed, so the run counts as complete when its table
     # exists and every row was measured.
-    text = args.log.read_text(errors="replace") if args.log.is_file() else ""
     table = args.spec / "table.md" if args.spec else None
     rows = ROW.findall(text)
     unmeasured = [row for row in rows if "not measured" in row]
@@ -34,8 +59,7 @@ def main():
         lines[-1] += " Every row was measured, so the status reports the missed rows listed below."
     lines.append("")
     if not complete:
-        lines += ["The run is incomplete. The end of its output follows.", "", "```"]
-        lines += (text.splitlines()[-40:] if text else ["(no output file)"]) + ["```", ""]
+        lines += incomplete(text)
     if table is not None and table.is_file():
         lines += ["## Rows", "", table.read_text().strip(), ""]
     if rows:
@@ -46,16 +70,131 @@ def main():
             complete = False
             continue
         lines += [extra.read_text().strip(), ""]
+    return lines, complete
 
-    # Write the record
-    args.out.mkdir(parents=True, exist_ok=True)
-    target = args.out / f"{args.name}.md"
-    target.write_text("\n".join(lines))
-    print(f"record: wrote {target}")
+
+def incomplete(text):
+    lines = ["The run is incomplete. The end of its output follows.", "", "```"]
+    return lines + (text.splitlines()[-40:] if text else ["(no output file)"]) + ["```", ""]
+
+
+def limit_text(spec):
+    bounds = [f"at least {spec['min']:g}" if "min" in spec else "", f"at most {spec['max']:g}" if "max" in spec else ""]
+    return ", ".join(bound for bound in bounds if bound)
+
+
+def within(spec, value):
+    return spec.get("min", value) <= value <= spec.get("max", value)
+
+
+def number(word):
+    try:
+        return float(word)
+    except ValueError:
+        return None
+
+
+def crossings_page(args, text):
+    config = tomllib.loads(args.config.read_text())
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    specs = config.get("spec", [])
+    benches = {bench["name"] for bench in config.get("bench", [])}
+
+    # Read the figures of each run
+    # The row values hold every digit but appear only when every crossing gave one, so a
+    # figure missing from them is taken from the run's own line in the log. The run folder
+    # is trusted only when the log ends with signoff's closing line, because a run that
+    # stopped early can leave an older run's tables in place.
+    netlists = NETLISTS.search(text)
+    table = args.spec / "table.md" if args.spec and netlists else None
+    values = {}
+    if table and (args.spec / "values.csv").is_file():
+        with open(args.spec / "values.csv", newline="") as stream:
+            values = {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(stream)}
+    printed, faults = {}, {}
+    for bench, corner, words in RUN.findall(text):
+        if bench not in benches or corner not in corners:
+            continue
+        pairs = [FIGURE.fullmatch(part) for part in words.split(", ")]
+        if all(pairs):
+            printed[bench, corner] = {pair[1]: number(pair[2]) for pair in pairs}
+        else:
+            faults[bench, corner] = words
+
+    # Judge each figure at each crossing
+    cells, misses, gaps = {}, [], []
+    for spec in specs:
+        bench, _, quantity = spec["figure"].rpartition(".")
+        for corner in corners:
+            value = values.get((spec["name"], corner))
+            if value is None:
+                value = printed.get((bench, corner), {}).get(quantity)
+            cells[spec["name"], corner] = value
+            if value is None:
+                run = printed.get((bench, corner))
+                reason = faults.get((bench, corner)) or (
+                    "no run of this bench in the log" if run is None
+                    else f"{quantity} has no value" if quantity in run else f"the bench printed no {quantity}")
+                gaps.append(f"- {spec['figure']} at {corner}: {reason}")
+            elif not within(spec, value):
+                misses.append(f"- {spec['figure']} is {value:.4g} {spec['unit']} at {corner}, against {limit_text(spec)} {spec['unit']}.")
+    complete = table is not None and table.is_file() and None not in cells.values()
+
+    # Describe the netlists
+    run_folder = netlists[2] if netlists else (str(args.spec) if args.spec else "")
+    plain = [name for name in re.sub(r" and \d+ more$", "", netlists[1]).split(", ")] if netlists and netlists[1] else []
+    if not netlists:
+        netlist_text = "The log does not say which netlists were simulated."
+    elif "th_core" in plain:
+        netlist_text = "Every block, th_core included, was simulated from its schematic."
+    else:
+        drawn = "th_core is the drawn core as extracted by signoff"
+        netlist_text = f"{drawn}, and {', '.join(plain[:-1])} and {plain[-1]} are schematics." if len(plain) > 1 else f"{drawn}."
+
+    # Write the page
+    lines = [
+        "# Crossings of the ranges",
+        "",
+        "Each block of shroudhold is simulated with its shortest testbench at the crossings below, where process, "
+        "passives, supply and temperature take combinations that the locked corners tt, slow and fast leave out. "
+        f"{netlist_text} th_clkshift and th_outbuf have no testbench of their own, so the whole IP's full-scale step "
+        "(acquire) stands for them.",
+        "",
+        "This page is written by `scripts/record.py` after `make crossings`. To change it, you change the script or the "
+        f"configuration (`{args.config}`) and run the target again.",
+        "",
+        "## Crossings",
+        "",
+        "| crossing | transistors | resistors | capacitors | HBTs | VDD (V) | temperature (C) | vclk (V) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in config.get("corner", []):
+        passives = [corner.get(part, "typ") for part in ("res", "cap", "hbt")]
+        clock = corner.get("params", {}).get("vclk")
+        settings = [corner["name"], corner["process"], *passives, f"{corner['vdd']:g}", f"{corner['temp']:g}", "" if clock is None else f"{clock:g}"]
+        lines.append("| " + " | ".join(settings) + " |")
+    lines += ["", "## Figures", "", "The figures come from this run:", "", "```", args.command, "```", ""]
+    lines += [f"The command exited with status {args.status}" + (f", and its runs are kept in `{run_folder}`." if run_folder else ".")]
+    if complete and args.status != 0:
+        lines[-1] += " Every figure was produced, so the status reports the missed figures."
+    lines += ["", "A figure that is missing reads \"not run\", and a figure outside its limit is marked \"missed\".", ""]
+    lines += ["| figure | limit | unit | " + " | ".join(corners) + " |", "|---" * (3 + len(corners)) + "|"]
+    for spec in specs:
+        shown = []
+        for corner in corners:
+            value = cells[spec["name"], corner]
+            shown.append("not run" if value is None else f"{value:.4g}" + " (missed)" * (not within(spec, value)))
+        lines.append(f"| {spec['figure']} | {limit_text(spec)} | {spec['unit']} | " + " | ".join(shown) + " |")
+    lines.append("")
+    if misses:
+        lines += ["These figures miss their limits:", ""] + misses + [""]
+    elif complete:
+        lines += ["Every figure meets its limit at every crossing.", ""]
+    if gaps:
+        lines += ["## Runs without a figure", "", "These figures were not produced, and the log gives the reason:", ""] + gaps + [""]
     if not complete:
-        print(f"record: the run of make {args.name} is incomplete", file=sys.stderr)
-        return 1
-    return 0
+        lines += incomplete(text)
+    return lines, complete
 
 
 if __name__ == "__main__":

@@ -123,18 +123,19 @@ Five strings nulled the schematic (68.0 dB at tt), but the extracted core gave o
 
 On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples.
 
-The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. Perturbing one device group at a time (tt, nominal models, schematic) gives this budget. The sigma share takes the kit's own mismatch of each group.
+The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. `make pedestal-budget` perturbs one device group at a time by the kit's own mismatch sigma (tt, schematic core) and gives this budget for the present core:
 
-| group | perturbation | pedestal shift (mV) | instances | sigma share (mV) |
+| group | step per instance | pedestal shift (mV) | instances | sigma share (mV) |
 |---|---|---|---|---|
-| one Q5 unit | +10 % of its area | -0.32 | 8 | 0.90 |
-| one Q7 unit | +10 % of its area | +0.33 | 4 | 0.66 |
-| Q6 of one side | +1.65 mV of threshold (its sigma) | +0.09 | 2 | 0.13 |
-| R_B of one side | +1 % (sigma 0.41 % at 2 um by 9.8 um) | +0.18 | 2 | 0.10 |
-| one output follower | +10 % of its area | -0.015 | 16 | 0.06 |
-| one replica | +10 % of its area | -0.007 | 70 | 0.06 |
+| one Q5 unit | +10 % of its area | -0.328 | 8 | 0.93 |
+| one Q7 unit | +10 % of its area | +0.308 | 4 | 0.62 |
+| Q6 of one side | +1.65 mV of threshold | +0.099 | 2 | 0.14 |
+| Q6 of one side | +3 nm of length | +0.390 | 2 | 0.55 |
+| R_B of one side | +0.38 % of its body | +0.068 | 2 | 0.10 |
+| one output follower | +10 % of the area of its eight units | -0.131 | 2 | 0.07 |
+| one replica junction | +10 % of its area | -0.007 | 80 | 0.06 |
 
-These add to about 1.13 mV, against the 1.07 to 1.16 mV measured. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.90 mV of sigma (3 sigma 2.7 mV) before anything else.
+The shares add to 1.26 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. With that, the extracted core's budget comes to about 1.15 mV, against 1.155 mV from the 30 samples of `make mc` at tt. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1 below).
 
 Three attempts were made on the row.
 
@@ -164,25 +165,7 @@ Q5 stays under 1.5 V only while the hold node stays above the crest of node A le
 
 ## Crossings of the ranges
 
-`make crossings` runs the shortest bench of each block once at four crossings outside the locked corners. th_clkshift and th_outbuf have no bench of their own, so the whole IP's full-scale step stands for them. The core is the extracted one, and the other blocks are schematics.
-
-| crossing | process, passives, HBTs | supply, temperature |
-|---|---|---|
-| slow_hot | ss, wcs, wcs | 3.1 V, 125 C |
-| fast_low | ff, bcs, bcs | 3.1 V, 125 C |
-| slow_bcs | ss, bcs, wcs | 3.1 V, -40 C |
-| fast_wcs | ff, wcs, bcs | 3.5 V, 125 C |
-
-| figure | limit | slow_hot | fast_low | slow_bcs | fast_wcs |
-|---|---|---|---|---|---|
-| acquire.t_acq_ns | at most 4 | 3.75 | 2.69 | 2.72 | 3.54 |
-| core_feedthrough.atten_db | at least 60 | 63.8 | 64.5 | 65.2 | 68.0 |
-| bias.ir_spread_pct | at most 10 | 0.56 | 0.31 | 0.82 | 0.85 |
-| bias_loop.margin_db | at least 6 | 8.71 | 8.71 | 9.04 | 9.00 |
-| startup.t_start_us | at most 2 | 0.194 | 0.085 | 0.071 | 0.105 |
-| inbuf.hd3_dbc | at most -60 | -64.6 | -65.1 | -73.1 | -64.6 |
-
-Every block works at every crossing. The first run took the schematic core, whose replica count is not nulled, and read 47.6 to 51.6 dB of core feedthrough, so the crossings configuration now takes the drawn core as the main one does.
+`make crossings` runs the shortest bench of each block at five crossings of the ranges outside the locked corners, and `doc/crossings.md` records its figures. The first run of the crossings took the schematic core, whose replica count is not nulled, and read 47.6 to 51.6 dB of core feedthrough. The crossings configuration now takes the drawn core as the main one does, and every block meets its figures at every crossing.
 
 ## Open items
 
