@@ -64,7 +64,7 @@ def crossings(tmp_path, case, status=1, log=None):
     out = tmp_path / "doc"
     result = subprocess.run(
         [sys.executable, str(SCRIPT), "crossings", "signoff sim crossings.toml bias acquire -j 3",
-         str(log or CROSSINGS / case / "run.log"), str(status), str(CROSSINGS / case / "spec"),
+         str(log or CROSSINGS / case / "run.log"), str(status), str(CROSSINGS / case / "tables"),
          "--config", str(CROSSINGS / "crossings.toml"), "--out", str(out)],
         capture_output=True,
         text=True,
