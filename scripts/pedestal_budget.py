@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from datasheet import SAMPLE_FOLDER, pedestal_samples, statistics  # noqa: E402
 from shroudhold.errors import MeasurementError, report  # noqa: E402
+from shroudhold.table import printed_runs  # noqa: E402
 
 CONFIG = Path("signoff/shroudhold.toml")
 CELLS = Path("cells")
@@ -27,7 +28,6 @@ MC_RECORD = Path("doc/results/mc.md")
 CORNER = "tt"
 PARALLEL = 3
 SCHEMATIC_LINE = re.compile(r'^schematic = "cells/\{cell\}\.spice"$', re.MULTILINE)
-PRINTED = re.compile(rf"^pedestal {CORNER}: (.*)$", re.MULTILINE)
 MC_LINE = re.compile(rf"^- pedestal {CORNER} mismatch: .*?ped_mv=\S+?\(sigma ([^)]+)\)", re.MULTILINE)
 MC_COUNT = re.compile(rf"\| {CORNER}, 3sigma of (\d+) samples \|")
 MC_NETLISTS = re.compile(r"^- Not a sign-off\. Schematic of (.*?);", re.MULTILINE)
@@ -283,7 +283,7 @@ def prepare(name, changed, out):
 
 
 def parse_printed(text):
-    lines = PRINTED.findall(text)
+    lines = [figures for _, _, figures in printed_runs(text, "pedestal", CORNER)]
     if len(lines) != 1:
         raise MeasurementError(f"{len(lines)} lines of 'pedestal {CORNER}:' in the output")
     figures = re.findall(r"(\w+)=([^,\s]+)", lines[0])

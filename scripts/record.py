@@ -8,8 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from shroudhold.table import printed_runs  # noqa: E402
+
 ROW = re.compile(r"^(?:row \S+, .*|\S+ \S+ mismatch: .*|SIGNOFF \S+.*|Not a sign-off\..*)$", re.MULTILINE)
-RUN = re.compile(r"^(\w+) (\w[\w.+-]*): (.*)$", re.MULTILINE)
 FIGURE = re.compile(r"(\w+)=(\S+)")
 NETLISTS = re.compile(r"^Not a sign-off\. (?:Schematic of (.*?)|.*?); runs in (\S+)$", re.MULTILINE)
 
@@ -112,7 +115,7 @@ def crossings_page(args, text):
         with open(args.spec / "values.csv", newline="") as stream:
             values = {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(stream)}
     printed, faults = {}, {}
-    for bench, corner, words in RUN.findall(text):
+    for bench, corner, words in printed_runs(text):
         if bench not in benches or corner not in corners:
             continue
         pairs = [FIGURE.fullmatch(part) for part in words.split(", ")]

@@ -5,6 +5,13 @@ import sys
 
 ROW = re.compile(r"^row (\w+), (.*)$")
 BENCH = re.compile(r"^(\w+) (\S+)(.*?): (.*)$")
+RUN = re.compile(r"^(\w+) (\w[\w.+-]*): (.*)$", re.MULTILINE)
+
+
+def printed_runs(text, bench=None, corner=None):
+    """Each 'bench corner: figures' line of signoff sim's output, as (bench, corner, figures)."""
+    return [run for run in RUN.findall(text)
+            if (bench is None or run[0] == bench) and (corner is None or run[1] == corner)]
 
 
 def main(path):
