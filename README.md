@@ -62,7 +62,7 @@ The drawn core measures 167.5 by 265.7 um (44,501 um2). signoff's DRC finds no e
 
 ![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
-Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.97 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.97 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
 
 The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.85 dB at every corner. Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
@@ -74,11 +74,11 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | fault | configuration | caught by |
 |---|---|---|
-| Q5 collectors on VCC, the textbook follower, in the cell, the drawn core and the probes | whole IP | `vce` row (1.63 to 1.74 V against 1.5 V in `signoff sim` of the stress bench on a patched copy) |
+| Q5 collectors on VCC, the textbook follower, in the cell, the drawn core and the probes | whole IP | `vce` row (1.63 to 1.74 V against 1.5 V, extracted core, from `signoff sim signoff/shroudhold.toml stress --corner tt,slow,fast` on a patched copy) |
 | delta-Vbe resistor of the reference drawn at the wrong length | whole IP | `bias_flat` row |
 | input buffer's degeneration drawn at the load's width | whole IP | `model_sfdr` row, through the model's th_inbuf run |
 | replica strings tapped onto their own side's A | drawn core | LVS |
-| top tracks paired by side, with no shield between A and its own hold track | drawn core | `core_feedthrough` row (40.9 to 43.5 dB); DRC and LVS pass |
+| top tracks paired by side, with no shield between A and its own hold track | drawn core | `core_feedthrough` row (40.9 to 43.5 dB, extracted core, from `signoff sim signoff/th_core.toml core_feedthrough --corner tt,slow,fast` on a patched copy); DRC and LVS pass |
 
 ## Set-up and use
 

@@ -130,7 +130,7 @@ The switch core th_core is drawn by `layout/th_core.py` and measures 167.5 by 26
 
 ## What is not met
 
-The pedestal misses its limit. Mean minus 3 sigma reaches -3.65 mV against ±2 mV, with a sigma of 1.07 to 1.16 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.33 mV for 10 % of its area. The four units that acquisition needs set a floor of 0.93 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.
+The pedestal misses its limit. Mean minus 3 sigma reaches -3.65 mV against ±2 mV, with a sigma of 1.07 to 1.16 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core). The four units that acquisition needs set a floor of 0.93 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.
 
 The clock must not rest in hold. A clock stopped in hold puts up to 1.97 V across Q5 (slow corner) once the hold node droops. A pull-up current on the hold nodes moved the stress onto Q5's base-emitter junction (1.72 V reverse) and saturated the output followers, and a clamp under the hold nodes can only act within 30 mV of the lowest normal hold level at 3.1 V and -40 C. The restriction therefore stands as a rule of use.
 

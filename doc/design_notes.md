@@ -135,7 +135,7 @@ The hold edge itself sets most of it. At tt the hold node rises about 77 mV in c
 | one output follower | +10 % of the area of its eight units | -0.131 | 2 | 0.07 |
 | one replica junction | +10 % of its area | -0.007 | 80 | 0.06 |
 
-The shares add to 1.26 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. With that, the extracted core's budget comes to about 1.15 mV, against 1.155 mV from the 30 samples of `make mc` at tt. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1 below).
+The shares add to 1.26 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. Dividing that share by the square root of 8 by hand brings the budget to about 1.15 mV, which matches the 1.155 mV that the 30 samples of `make mc` at tt gave on the extracted core. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1 below).
 
 Three attempts were made on the row.
 
@@ -166,6 +166,22 @@ Q5 stays under 1.5 V only while the hold node stays above the crest of node A le
 ## Crossings of the ranges
 
 `make crossings` runs the shortest bench of each block at five crossings of the ranges outside the locked corners, and `doc/crossings.md` records its figures. The first run of the crossings took the schematic core, whose replica count is not nulled, and read 47.6 to 51.6 dB of core feedthrough. The crossings configuration now takes the drawn core as the main one does, and every block meets its figures at every crossing.
+
+## Pedestal budget without Q6's length
+
+The first budget, made by hand, perturbed Q6 only by its threshold and added to 1.13 mV, close to the 1.155 mV measured. `make pedestal-budget` then found that the kit also draws every hv nMOS instance's length with a 3 nm sigma, and +3 nm on one Q6 moves the pedestal by 0.39 mV in the schematic, four times its threshold term. The hand budget still came close to the extracted core's sigma, because the extracted core's eight fingers shrink the length term to about 0.19 mV, but it was wrong for the schematic. The target now includes Q6's length as a group of its own. A 30-sample run on the schematic core read 1.57 mV (`signoff sim signoff/shroudhold.toml pedestal --corner tt --schematic`), against 1.155 mV on the extracted core, because the schematic's single ng=8 Q6 draws one length where the extracted core's eight fingers draw eight.
+
+## Crossings at the wrong supply and temperature
+
+Two of the first four crossings ran the passives against the transistors at 3.1 V and -40 C and at 3.5 V and 125 C, and the cold slow corner at 3.5 V was missing. The specification's crossings put the passives against the transistors at 27 C and 3.3 V. The crossings configuration now holds the five crossings, and `make crossings` records them with its command in `doc/crossings.md`.
+
+## Test inputs that git ignored
+
+The crossings test kept its recorded tables in `tests/cases/crossings/*/spec/`, which the project's `.gitignore` drops, because signoff sim leaves its run tables in folders of that name. The tests passed in the working tree and failed on a clean clone. The tables now sit in `tables/` folders.
+
+## CI time of the collector fault
+
+The planted fault that returns Q5's collectors to VCC can only be caught by the collector-emitter row, whose stress bench runs two 300 ns transients at six corner and supply pairs. It raised the planted faults' share of CI from 123 s to 1378 s, and a whole `.ci/run` now takes 3260 s in `make test`, over the 30-minute aim. A shorter bench that sees Q5's collector-emitter voltage would bring it back.
 
 ## Open items
 
