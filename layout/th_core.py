@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -12,12 +13,22 @@ KLAYOUT_TECH = PDK / "libs.tech/klayout"
 sys.path += [str(KLAYOUT_TECH / "python"),
              str(KLAYOUT_TECH / "python/pycell4klayout-api/source/python")]
 
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/core"
+
+# The kit's PCell library writes each preprocessed module to the temporary folder
+# under a fixed name, imports it and deletes it, so two drawings that start together
+# (the planted faults are built side by side) delete each other's modules. Each
+# checkout therefore gives the library a temporary folder of its own.
+PRIVATE_TMP = BUILD / "tmp"
+PRIVATE_TMP.mkdir(parents=True, exist_ok=True)
+os.environ["TMPDIR"] = str(PRIVATE_TMP)
+tempfile.tempdir = str(PRIVATE_TMP)
+
 import klayout.db as db  # noqa: E402
 import klayout.lay as lay  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build/core"
 PICTURE = ROOT / "doc/th_core_layout.png"
 
 # device counts, per side

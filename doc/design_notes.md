@@ -183,6 +183,10 @@ The crossings test kept its recorded tables in `tests/cases/crossings/*/spec/`, 
 
 The planted fault that returns Q5's collectors to VCC can only be caught by the collector-emitter row, whose stress bench runs two 300 ns transients at six corner and supply pairs. It raised the planted faults' share of CI from 123 s to 1378 s, and a whole `.ci/run` now takes 3260 s in `make test`, over the 30-minute aim. A shorter bench that sees Q5's collector-emitter voltage would bring it back.
 
+## Two drawings of the core at once
+
+A whole `.ci/run` failed with the planted layout fault top_tracks_unshielded reported as a build failure: its `make layout` exited 1 after 18 s, while the other fault of the core, drawn at the same moment in another copy of the project, built. The kit's PCell library writes each of its preprocessed modules to the temporary folder under a fixed name (`via_stack_code_pre.py` and twelve others), imports it and deletes it, so two drawings that start together delete or rewrite each other's modules and one of them exits. Two clones drawn side by side six times reproduced it once. `layout/th_core.py` now gives the library a temporary folder of its own under `build/core/tmp` before it is imported; after that, eight side-by-side drawings of two clones all built, and an strace of one drawing showed no file written outside the checkout.
+
 ## Open items
 
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
