@@ -13,7 +13,11 @@ VCKB srckb 0 pulse(0 {vclk} 5n 50p 50p 4.95n 10n)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 300n
+* largest step 50 ps, not the 10 ps that tran 10p gives by default: the peak voltages
+* read within 0.2 mV on the vce and off_reverse rows and within 4 mV on the other
+* figures of a 10 ps run, at tt, slow and fast, in a third of the time (design notes,
+* "Time step of the stress bench")
+tran 10p 300n 0 50p
 .endc
 
 .include probes.inc
@@ -25,7 +29,7 @@ wrdata stress.txt clk $probelist
 * rerun at twice full scale, the motor-drive fault case
 alterparam amp=0.5
 reset
-tran 10p 300n
+tran 10p 300n 0 50p
 .endc
 
 .include probes.inc

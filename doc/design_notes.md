@@ -187,6 +187,12 @@ The planted fault that returns Q5's collectors to VCC can only be caught by the 
 
 A whole `.ci/run` failed with the planted layout fault top_tracks_unshielded reported as a build failure: its `make layout` exited 1 after 18 s, while the other fault of the core, drawn at the same moment in another copy of the project, built. The kit's PCell library writes each of its preprocessed modules to the temporary folder under a fixed name (`via_stack_code_pre.py` and twelve others), imports it and deletes it, so two drawings that start together delete or rewrite each other's modules and one of them exits. Two clones drawn side by side six times reproduced it once. `layout/th_core.py` now gives the library a temporary folder of its own under `build/core/tmp` before it is imported; after that, eight side-by-side drawings of two clones all built, and an strace of one drawing showed no file written outside the checkout.
 
+## Time step of the stress bench
+
+The stress bench, which the collector fault of Q5 reruns at six corner and supply pairs, took about 470 s a run, because `tran 10p 300n` also caps ngspice's step at 10 ps. With the largest step set to 50 ps (`tran 10p 300n 0 50p`), `signoff sim signoff/shroudhold.toml stress` on the extracted core gave, against the 10 ps run: at tt and 3.5 V, vce_max 1.2257 V against 1.2257 V, vce_max_hv 1.7070 V against 1.7107 V, off_reverse 0.1825 V against 0.1820 V, in 152 s against 474 s; at slow and 3.5 V, vce_max 1.2917 V against 1.2919 V, off_reverse 0.1567 V against 0.1560 V, in 168 s against 463 s; at fast and 3.1 V, off_reverse 0.0896 V against 0.0894 V, in 98 s for both supplies. The stress bench now runs with the 50 ps step.
+
+The same change in the pedestal bench read within 0.02 mV of the 10 ps run on six samples, in 102 s against 250 s, but in `make mc` fast mismatch sample 23 stopped with "Timestep too small" at 70.3 ns in the bias cell's Q1: the larger step lets the solver overshoot at the hold edge and then fail to recover. Every sample of the 30 must run, so the pedestal bench keeps its 10 ps step.
+
 ## Open items
 
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
