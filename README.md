@@ -103,7 +103,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make blocks` | single-block benches at the corners |
 | `make crossings` | single-block benches at five crossings of the ranges, outside CI (`doc/crossings.md`) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone with an empty HOME took 3260 s in `make test` on 8 cores, 1576 s of it in the specification check of `signoff run` on the whole IP and 1378 s in its three planted faults. Most of the faults' time is the stress bench at six corner and supply pairs under the Q5 collector fault, so CI runs over its 30-minute aim but well inside its 120-minute limit.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` on a clean clone with an empty HOME took 1677 s in `make test` on 8 cores, inside its 30-minute aim: 1156 s in the specification check of `signoff run` on the whole IP, 309 s in its three planted faults, and 68 s and 85 s in the core's own specification check and faults.
 
 ## Tools
 

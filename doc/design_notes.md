@@ -181,7 +181,7 @@ The crossings test kept its recorded tables in `tests/cases/crossings/*/spec/`, 
 
 ## CI time of the collector fault
 
-The planted fault that returns Q5's collectors to VCC can only be caught by the collector-emitter row, whose stress bench runs two 300 ns transients at six corner and supply pairs. It raised the planted faults' share of CI from 123 s to 1378 s, and a whole `.ci/run` now takes 3260 s in `make test`, over the 30-minute aim. A shorter bench that sees Q5's collector-emitter voltage would bring it back.
+The planted fault that returns Q5's collectors to VCC can only be caught by the collector-emitter row, whose stress bench runs two 300 ns transients at six corner and supply pairs. It raised the planted faults' share of CI from 123 s to 1378 s, and a whole `.ci/run` took 3260 s in `make test`, over the 30-minute aim. With the stress bench's step capped at 50 ps ("Time step of the stress bench" below) the faults take 309 s and a whole `.ci/run` on a clean clone with an empty HOME took 1677 s.
 
 ## Two drawings of the core at once
 
