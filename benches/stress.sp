@@ -14,8 +14,8 @@ VCKB srckb 0 pulse(0 {vclk} 5n 50p 50p 4.95n 10n)
 set wr_singlescale
 set wr_vecnames
 * largest step 50 ps, not the 10 ps that tran 10p gives by default: the peak voltages
-* read within 0.2 mV on the vce and off_reverse rows and within 4 mV on the other
-* figures of a 10 ps run, at tt, slow and fast, in a third of the time (design notes,
+* read within 0.2 mV on the vce row, within 0.7 mV on off_reverse and within 4 mV on
+* the other figures of a 10 ps run, at tt, slow and fast, in a third of the time (design notes,
 * "Time step of the stress bench")
 tran 10p 300n 0 50p
 .endc
