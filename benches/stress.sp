@@ -16,8 +16,11 @@ set wr_vecnames
 * largest step 50 ps, not the 10 ps that tran 10p gives by default: the peak voltages
 * read within 0.2 mV on the vce row, within 0.7 mV on off_reverse and within 4 mV on
 * the other figures of a 10 ps run, at tt, slow and fast, in a third of the time (design notes,
-* "Time step of the stress bench")
-tran 10p 300n 0 50p
+* "Time step of the stress bench"); both runs below use these, kept as strings so that
+* ngspice reads 300n and 50p as written
+set run_stop = "300n"
+set run_step = "50p"
+tran 10p $run_stop 0 $run_step
 .endc
 
 .include probes.inc
@@ -29,7 +32,7 @@ wrdata stress.txt clk $probelist
 * rerun at twice full scale, the motor-drive fault case
 alterparam amp=0.5
 reset
-tran 10p 300n 0 50p
+tran 10p $run_stop 0 $run_step
 .endc
 
 .include probes.inc
