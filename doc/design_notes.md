@@ -191,7 +191,9 @@ A whole `.ci/run` failed with the planted layout fault top_tracks_unshielded rep
 
 The stress bench, which the collector fault of Q5 reruns at six corner and supply pairs, took about 470 s a run, because `tran 10p 300n` also caps ngspice's step at 10 ps. With the largest step set to 50 ps (`tran 10p 300n 0 50p`), `signoff sim signoff/shroudhold.toml stress` on the extracted core gave, against the 10 ps run: at tt and 3.5 V, vce_max 1.2257 V against 1.2257 V, vce_max_hv 1.7070 V against 1.7107 V, off_reverse 0.1825 V against 0.1820 V, in 152 s against 474 s; at slow and 3.5 V, vce_max 1.2917 V against 1.2919 V, off_reverse 0.1567 V against 0.1560 V, in 168 s against 463 s; at fast and 3.1 V, off_reverse 0.0896 V against 0.0894 V, in 98 s for both supplies. The stress bench now runs with the 50 ps step.
 
-The same change in the pedestal bench read within 0.02 mV of the 10 ps run on six samples, in 102 s against 250 s, but in `make mc` fast mismatch sample 23 stopped with "Timestep too small" at 70.3 ns in the bias cell's Q1: the larger step lets the solver overshoot at the hold edge and then fail to recover. Every sample of the 30 must run, so the pedestal bench keeps its 10 ps step.
+The same change in the pedestal bench (`tran 10p 112n 0 50p`) gave, in `signoff sim signoff/shroudhold.toml pedestal --corner tt --samples 6` on the extracted core, pedestals from -2.5058 to 0.3418 mV against -2.5007 to 0.3434 mV at 10 ps, in 24 s against 68 s. But in `make mc` fast mismatch sample 23 stopped with "Timestep too small" at 70.3 ns in the bias cell's Q1, 0.3 ns after a rising (track) clock edge; why the larger step fails there was not traced. Every sample of the 30 must run, so the pedestal bench keeps its 10 ps step.
+
+A first version of the stress deck gave the stop time and the step once as ngspice variables (`set run_step = 50p`). ngspice stores such a value as the number 5E-11 and writes it back in that form, and the 3.1 V run at tt then read off_reverse 0.18337 V against 0.18341 V with the step written out in each `tran` line. The variables are now strings (`set run_step = "50p"`), and the run at tt gives every figure of the written-out deck again, at both supplies.
 
 ## Open items
 
