@@ -225,6 +225,9 @@ def feedthrough(args, directory, report):
     report.figure("atten_db", tone.attenuation_db(source, output))
     report.figure("tone_out_uv", output.amplitude * 1e6)
     report.figure("tone_in_v", source.amplitude)
+    inphase, quadrature = tone.residual_parts(source, output)
+    report.figure("inphase_ppm", inphase * 1e6)
+    report.figure("quadrature_ppm", quadrature * 1e6)
 
     # Compare Q5 in the window with Q5 in track
     tracks = clock.track_phases(rising, falling)

@@ -54,3 +54,15 @@ def attenuation_db(reference, output):
     if not reference.amplitude > 0:
         raise MeasurementError("input tone amplitude is zero")
     return float(20 * np.log10(reference.amplitude / output.amplitude))
+
+
+def residual_parts(reference, output):
+    """In-phase and quadrature parts of the output tone, as fractions of the reference tone.
+
+    The quadrature part is positive when the output leads the reference.
+    """
+    if not reference.amplitude > 0:
+        raise MeasurementError("input tone amplitude is zero")
+    ratio = output.amplitude / reference.amplitude
+    angle = output.phase - reference.phase
+    return float(ratio * np.cos(angle)), float(ratio * np.sin(angle))

@@ -108,7 +108,8 @@ def record_bench(directory, name="record", frequency=10.9375e6, gain=0.95, swapp
     return write_bench(directory, name, columns)
 
 
-def feedthrough_bench(directory, tone=50e-6, stop_high=False, q5_shift=("n", 0.08), head_fall=0.08, seed=2):
+def feedthrough_bench(directory, tone=50e-6, stop_high=False, q5_shift=("n", 0.08), head_fall=0.08, seed=2,
+                      parts=None):
     stop = 160e-9
     time = uneven_time(stop, seed)
     rising, falling = regular_edges(11)
@@ -124,7 +125,12 @@ def feedthrough_bench(directory, tone=50e-6, stop_high=False, q5_shift=("n", 0.0
     since = np.clip(time - last, 0, None)
     held = 0.95 * 0.5 * np.sin(omega * (last - TRACK_DELAY)) + 0.2
     held = held - 6e-3 * since / 42.553e-9 + 20e-3 * np.exp(-since / 0.15e-9)
-    output = np.where(final, held + tone * np.sin(omega * time + 0.9), 0.95 * np.sin(omega * (time - TRACK_DELAY)) * 0.5)
+    if parts is None:
+        residual = tone * np.sin(omega * time + 0.9)
+    else:
+        # in-phase with the input sine, and leading it by a quarter period
+        residual = 0.5 * (parts[0] * np.sin(omega * time) + parts[1] * np.cos(omega * time))
+    output = np.where(final, held + residual, 0.95 * np.sin(omega * (time - TRACK_DELAY)) * 0.5)
 
     columns = {"time": time, "clk": clock_wave(time, rising, falling)}
     split(columns, "out", output, 1.05)
@@ -450,6 +456,23 @@ def test_feedthrough_reads_known_injection(tmp_path, tone, expected):
     assert figures["vce_max_v"] == pytest.approx(1.35, abs=1e-3)
     assert "q5_off_margin_v: vbe_q5n" in stderr
     assert "sink_headroom_v: head_q9n" in stderr
+
+
+@pytest.mark.parametrize(
+    "parts",
+    [(250e-6, 0.0), (-250e-6, 0.0), (0.0, 150e-6), (0.0, -150e-6), (180e-6, -60e-6), (-60e-6, 180e-6)],
+    ids=["inphase", "inphase_negative", "quadrature", "quadrature_negative", "both", "both_swapped"],
+)
+def test_feedthrough_reads_residual_parts(tmp_path, parts):
+    print(f"feedthrough: {parts[0] * 1e6:+.0f} ppm in phase and {parts[1] * 1e6:+.0f} ppm in quadrature")
+    feedthrough_bench(tmp_path, parts=parts)
+    status, figures, _, stderr = run_post(tmp_path, "feedthrough")
+    show(figures, stderr)
+    assert status == 0
+    assert figures["inphase_ppm"] == pytest.approx(parts[0] * 1e6, abs=3.0)
+    assert figures["quadrature_ppm"] == pytest.approx(parts[1] * 1e6, abs=3.0)
+    expected = -20 * np.log10(np.hypot(*parts))
+    assert figures["atten_db"] == pytest.approx(expected, abs=0.2)
 
 
 def test_feedthrough_margin_on_either_side(tmp_path):
