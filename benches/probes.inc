@@ -8,15 +8,12 @@
 .save v(xdut.xcore.rn2a) v(xdut.xcore.rn2b) v(xdut.xcore.rn2c) v(xdut.xcore.rn2d) v(xdut.xcore.rn3a) v(xdut.xcore.rn3b)
 .save v(xdut.xcore.rn3c) v(xdut.xcore.rn3d) v(xdut.xcore.rn4a) v(xdut.xcore.rn4b) v(xdut.xcore.rn4c) v(xdut.xcore.rn4d)
 .save v(xdut.xcore.rn5a) v(xdut.xcore.rn5b) v(xdut.xcore.rn5c) v(xdut.xcore.rn5d) v(xdut.xcore.rn6a) v(xdut.xcore.rn6b)
-.save v(xdut.xcore.rn6c) v(xdut.xcore.rn6d) v(xdut.xcore.rn7a) v(xdut.xcore.rn7b) v(xdut.xcore.rn7c) v(xdut.xcore.rn7d)
-.save v(xdut.xcore.rn8a) v(xdut.xcore.rn8b) v(xdut.xcore.rn8c) v(xdut.xcore.rn8d) v(xdut.xcore.rp1a) v(xdut.xcore.rp1b)
-.save v(xdut.xcore.rp1c) v(xdut.xcore.rp1d) v(xdut.xcore.rp2a) v(xdut.xcore.rp2b) v(xdut.xcore.rp2c) v(xdut.xcore.rp2d)
-.save v(xdut.xcore.rp3a) v(xdut.xcore.rp3b) v(xdut.xcore.rp3c) v(xdut.xcore.rp3d) v(xdut.xcore.rp4a) v(xdut.xcore.rp4b)
-.save v(xdut.xcore.rp4c) v(xdut.xcore.rp4d) v(xdut.xcore.rp5a) v(xdut.xcore.rp5b) v(xdut.xcore.rp5c) v(xdut.xcore.rp5d)
-.save v(xdut.xcore.rp6a) v(xdut.xcore.rp6b) v(xdut.xcore.rp6c) v(xdut.xcore.rp6d) v(xdut.xcore.rp7a) v(xdut.xcore.rp7b)
-.save v(xdut.xcore.rp7c) v(xdut.xcore.rp7d) v(xdut.xcore.rp8a) v(xdut.xcore.rp8b) v(xdut.xcore.rp8c) v(xdut.xcore.rp8d)
-.save v(xdut.xcore.tailn) v(xdut.xcore.tailp) v(xdut.xin.cn) v(xdut.xin.cp) v(xdut.xin.en) v(xdut.xin.ep)
-.save v(xdut.xout.r8) v(xdut.xout.vr8)
+.save v(xdut.xcore.rn6c) v(xdut.xcore.rn6d) v(xdut.xcore.rp1a) v(xdut.xcore.rp1b) v(xdut.xcore.rp1c) v(xdut.xcore.rp1d)
+.save v(xdut.xcore.rp2a) v(xdut.xcore.rp2b) v(xdut.xcore.rp2c) v(xdut.xcore.rp2d) v(xdut.xcore.rp3a) v(xdut.xcore.rp3b)
+.save v(xdut.xcore.rp3c) v(xdut.xcore.rp3d) v(xdut.xcore.rp4a) v(xdut.xcore.rp4b) v(xdut.xcore.rp4c) v(xdut.xcore.rp4d)
+.save v(xdut.xcore.rp5a) v(xdut.xcore.rp5b) v(xdut.xcore.rp5c) v(xdut.xcore.rp5d) v(xdut.xcore.rp6a) v(xdut.xcore.rp6b)
+.save v(xdut.xcore.rp6c) v(xdut.xcore.rp6d) v(xdut.xcore.tailn) v(xdut.xcore.tailp) v(xdut.xcore.tn) v(xdut.xcore.tp)
+.save v(xdut.xin.cn) v(xdut.xin.cp) v(xdut.xin.en) v(xdut.xin.ep) v(xdut.xout.r8) v(xdut.xout.vr8)
 
 .control
 
@@ -70,8 +67,8 @@ let vcehv_core_q7p_1 = v(xdut.hp)-v(xdut.xcore.tailp)
 let vcehv_core_q7p_2 = v(xdut.hp)-v(xdut.xcore.tailp)
 let vcehv_core_q7n_1 = v(xdut.hn)-v(xdut.xcore.tailn)
 let vcehv_core_q7n_2 = v(xdut.hn)-v(xdut.xcore.tailn)
-let vce_core_r1p1 = v(xdut.an)-v(xdut.xcore.rp1a)
-let rep_core_r1p1 = v(xdut.an)-v(xdut.xcore.rp1a)
+let vce_core_r1p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp1a)
+let rep_core_r1p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp1a)
 let vce_core_r1p2 = v(xdut.xcore.rp1a)-v(xdut.xcore.rp1b)
 let rep_core_r1p2 = v(xdut.xcore.rp1a)-v(xdut.xcore.rp1b)
 let vce_core_r1p3 = v(xdut.xcore.rp1b)-v(xdut.xcore.rp1c)
@@ -80,8 +77,8 @@ let vce_core_r1p4 = v(xdut.xcore.rp1c)-v(xdut.xcore.rp1d)
 let rep_core_r1p4 = v(xdut.xcore.rp1c)-v(xdut.xcore.rp1d)
 let vce_core_r1p5 = v(xdut.xcore.rp1d)-v(xdut.hp)
 let rep_core_r1p5 = v(xdut.xcore.rp1d)-v(xdut.hp)
-let vce_core_r2p1 = v(xdut.an)-v(xdut.xcore.rp2a)
-let rep_core_r2p1 = v(xdut.an)-v(xdut.xcore.rp2a)
+let vce_core_r2p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp2a)
+let rep_core_r2p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp2a)
 let vce_core_r2p2 = v(xdut.xcore.rp2a)-v(xdut.xcore.rp2b)
 let rep_core_r2p2 = v(xdut.xcore.rp2a)-v(xdut.xcore.rp2b)
 let vce_core_r2p3 = v(xdut.xcore.rp2b)-v(xdut.xcore.rp2c)
@@ -90,8 +87,8 @@ let vce_core_r2p4 = v(xdut.xcore.rp2c)-v(xdut.xcore.rp2d)
 let rep_core_r2p4 = v(xdut.xcore.rp2c)-v(xdut.xcore.rp2d)
 let vce_core_r2p5 = v(xdut.xcore.rp2d)-v(xdut.hp)
 let rep_core_r2p5 = v(xdut.xcore.rp2d)-v(xdut.hp)
-let vce_core_r3p1 = v(xdut.an)-v(xdut.xcore.rp3a)
-let rep_core_r3p1 = v(xdut.an)-v(xdut.xcore.rp3a)
+let vce_core_r3p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp3a)
+let rep_core_r3p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp3a)
 let vce_core_r3p2 = v(xdut.xcore.rp3a)-v(xdut.xcore.rp3b)
 let rep_core_r3p2 = v(xdut.xcore.rp3a)-v(xdut.xcore.rp3b)
 let vce_core_r3p3 = v(xdut.xcore.rp3b)-v(xdut.xcore.rp3c)
@@ -100,8 +97,8 @@ let vce_core_r3p4 = v(xdut.xcore.rp3c)-v(xdut.xcore.rp3d)
 let rep_core_r3p4 = v(xdut.xcore.rp3c)-v(xdut.xcore.rp3d)
 let vce_core_r3p5 = v(xdut.xcore.rp3d)-v(xdut.hp)
 let rep_core_r3p5 = v(xdut.xcore.rp3d)-v(xdut.hp)
-let vce_core_r4p1 = v(xdut.an)-v(xdut.xcore.rp4a)
-let rep_core_r4p1 = v(xdut.an)-v(xdut.xcore.rp4a)
+let vce_core_r4p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp4a)
+let rep_core_r4p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp4a)
 let vce_core_r4p2 = v(xdut.xcore.rp4a)-v(xdut.xcore.rp4b)
 let rep_core_r4p2 = v(xdut.xcore.rp4a)-v(xdut.xcore.rp4b)
 let vce_core_r4p3 = v(xdut.xcore.rp4b)-v(xdut.xcore.rp4c)
@@ -110,8 +107,8 @@ let vce_core_r4p4 = v(xdut.xcore.rp4c)-v(xdut.xcore.rp4d)
 let rep_core_r4p4 = v(xdut.xcore.rp4c)-v(xdut.xcore.rp4d)
 let vce_core_r4p5 = v(xdut.xcore.rp4d)-v(xdut.hp)
 let rep_core_r4p5 = v(xdut.xcore.rp4d)-v(xdut.hp)
-let vce_core_r5p1 = v(xdut.an)-v(xdut.xcore.rp5a)
-let rep_core_r5p1 = v(xdut.an)-v(xdut.xcore.rp5a)
+let vce_core_r5p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp5a)
+let rep_core_r5p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp5a)
 let vce_core_r5p2 = v(xdut.xcore.rp5a)-v(xdut.xcore.rp5b)
 let rep_core_r5p2 = v(xdut.xcore.rp5a)-v(xdut.xcore.rp5b)
 let vce_core_r5p3 = v(xdut.xcore.rp5b)-v(xdut.xcore.rp5c)
@@ -120,8 +117,8 @@ let vce_core_r5p4 = v(xdut.xcore.rp5c)-v(xdut.xcore.rp5d)
 let rep_core_r5p4 = v(xdut.xcore.rp5c)-v(xdut.xcore.rp5d)
 let vce_core_r5p5 = v(xdut.xcore.rp5d)-v(xdut.hp)
 let rep_core_r5p5 = v(xdut.xcore.rp5d)-v(xdut.hp)
-let vce_core_r6p1 = v(xdut.an)-v(xdut.xcore.rp6a)
-let rep_core_r6p1 = v(xdut.an)-v(xdut.xcore.rp6a)
+let vce_core_r6p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp6a)
+let rep_core_r6p1 = v(xdut.xcore.tp)-v(xdut.xcore.rp6a)
 let vce_core_r6p2 = v(xdut.xcore.rp6a)-v(xdut.xcore.rp6b)
 let rep_core_r6p2 = v(xdut.xcore.rp6a)-v(xdut.xcore.rp6b)
 let vce_core_r6p3 = v(xdut.xcore.rp6b)-v(xdut.xcore.rp6c)
@@ -130,28 +127,8 @@ let vce_core_r6p4 = v(xdut.xcore.rp6c)-v(xdut.xcore.rp6d)
 let rep_core_r6p4 = v(xdut.xcore.rp6c)-v(xdut.xcore.rp6d)
 let vce_core_r6p5 = v(xdut.xcore.rp6d)-v(xdut.hp)
 let rep_core_r6p5 = v(xdut.xcore.rp6d)-v(xdut.hp)
-let vce_core_r7p1 = v(xdut.an)-v(xdut.xcore.rp7a)
-let rep_core_r7p1 = v(xdut.an)-v(xdut.xcore.rp7a)
-let vce_core_r7p2 = v(xdut.xcore.rp7a)-v(xdut.xcore.rp7b)
-let rep_core_r7p2 = v(xdut.xcore.rp7a)-v(xdut.xcore.rp7b)
-let vce_core_r7p3 = v(xdut.xcore.rp7b)-v(xdut.xcore.rp7c)
-let rep_core_r7p3 = v(xdut.xcore.rp7b)-v(xdut.xcore.rp7c)
-let vce_core_r7p4 = v(xdut.xcore.rp7c)-v(xdut.xcore.rp7d)
-let rep_core_r7p4 = v(xdut.xcore.rp7c)-v(xdut.xcore.rp7d)
-let vce_core_r7p5 = v(xdut.xcore.rp7d)-v(xdut.hp)
-let rep_core_r7p5 = v(xdut.xcore.rp7d)-v(xdut.hp)
-let vce_core_r8p1 = v(xdut.an)-v(xdut.xcore.rp8a)
-let rep_core_r8p1 = v(xdut.an)-v(xdut.xcore.rp8a)
-let vce_core_r8p2 = v(xdut.xcore.rp8a)-v(xdut.xcore.rp8b)
-let rep_core_r8p2 = v(xdut.xcore.rp8a)-v(xdut.xcore.rp8b)
-let vce_core_r8p3 = v(xdut.xcore.rp8b)-v(xdut.xcore.rp8c)
-let rep_core_r8p3 = v(xdut.xcore.rp8b)-v(xdut.xcore.rp8c)
-let vce_core_r8p4 = v(xdut.xcore.rp8c)-v(xdut.xcore.rp8d)
-let rep_core_r8p4 = v(xdut.xcore.rp8c)-v(xdut.xcore.rp8d)
-let vce_core_r8p5 = v(xdut.xcore.rp8d)-v(xdut.hp)
-let rep_core_r8p5 = v(xdut.xcore.rp8d)-v(xdut.hp)
-let vce_core_r1n1 = v(xdut.ap)-v(xdut.xcore.rn1a)
-let rep_core_r1n1 = v(xdut.ap)-v(xdut.xcore.rn1a)
+let vce_core_r1n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn1a)
+let rep_core_r1n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn1a)
 let vce_core_r1n2 = v(xdut.xcore.rn1a)-v(xdut.xcore.rn1b)
 let rep_core_r1n2 = v(xdut.xcore.rn1a)-v(xdut.xcore.rn1b)
 let vce_core_r1n3 = v(xdut.xcore.rn1b)-v(xdut.xcore.rn1c)
@@ -160,8 +137,8 @@ let vce_core_r1n4 = v(xdut.xcore.rn1c)-v(xdut.xcore.rn1d)
 let rep_core_r1n4 = v(xdut.xcore.rn1c)-v(xdut.xcore.rn1d)
 let vce_core_r1n5 = v(xdut.xcore.rn1d)-v(xdut.hn)
 let rep_core_r1n5 = v(xdut.xcore.rn1d)-v(xdut.hn)
-let vce_core_r2n1 = v(xdut.ap)-v(xdut.xcore.rn2a)
-let rep_core_r2n1 = v(xdut.ap)-v(xdut.xcore.rn2a)
+let vce_core_r2n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn2a)
+let rep_core_r2n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn2a)
 let vce_core_r2n2 = v(xdut.xcore.rn2a)-v(xdut.xcore.rn2b)
 let rep_core_r2n2 = v(xdut.xcore.rn2a)-v(xdut.xcore.rn2b)
 let vce_core_r2n3 = v(xdut.xcore.rn2b)-v(xdut.xcore.rn2c)
@@ -170,8 +147,8 @@ let vce_core_r2n4 = v(xdut.xcore.rn2c)-v(xdut.xcore.rn2d)
 let rep_core_r2n4 = v(xdut.xcore.rn2c)-v(xdut.xcore.rn2d)
 let vce_core_r2n5 = v(xdut.xcore.rn2d)-v(xdut.hn)
 let rep_core_r2n5 = v(xdut.xcore.rn2d)-v(xdut.hn)
-let vce_core_r3n1 = v(xdut.ap)-v(xdut.xcore.rn3a)
-let rep_core_r3n1 = v(xdut.ap)-v(xdut.xcore.rn3a)
+let vce_core_r3n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn3a)
+let rep_core_r3n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn3a)
 let vce_core_r3n2 = v(xdut.xcore.rn3a)-v(xdut.xcore.rn3b)
 let rep_core_r3n2 = v(xdut.xcore.rn3a)-v(xdut.xcore.rn3b)
 let vce_core_r3n3 = v(xdut.xcore.rn3b)-v(xdut.xcore.rn3c)
@@ -180,8 +157,8 @@ let vce_core_r3n4 = v(xdut.xcore.rn3c)-v(xdut.xcore.rn3d)
 let rep_core_r3n4 = v(xdut.xcore.rn3c)-v(xdut.xcore.rn3d)
 let vce_core_r3n5 = v(xdut.xcore.rn3d)-v(xdut.hn)
 let rep_core_r3n5 = v(xdut.xcore.rn3d)-v(xdut.hn)
-let vce_core_r4n1 = v(xdut.ap)-v(xdut.xcore.rn4a)
-let rep_core_r4n1 = v(xdut.ap)-v(xdut.xcore.rn4a)
+let vce_core_r4n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn4a)
+let rep_core_r4n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn4a)
 let vce_core_r4n2 = v(xdut.xcore.rn4a)-v(xdut.xcore.rn4b)
 let rep_core_r4n2 = v(xdut.xcore.rn4a)-v(xdut.xcore.rn4b)
 let vce_core_r4n3 = v(xdut.xcore.rn4b)-v(xdut.xcore.rn4c)
@@ -190,8 +167,8 @@ let vce_core_r4n4 = v(xdut.xcore.rn4c)-v(xdut.xcore.rn4d)
 let rep_core_r4n4 = v(xdut.xcore.rn4c)-v(xdut.xcore.rn4d)
 let vce_core_r4n5 = v(xdut.xcore.rn4d)-v(xdut.hn)
 let rep_core_r4n5 = v(xdut.xcore.rn4d)-v(xdut.hn)
-let vce_core_r5n1 = v(xdut.ap)-v(xdut.xcore.rn5a)
-let rep_core_r5n1 = v(xdut.ap)-v(xdut.xcore.rn5a)
+let vce_core_r5n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn5a)
+let rep_core_r5n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn5a)
 let vce_core_r5n2 = v(xdut.xcore.rn5a)-v(xdut.xcore.rn5b)
 let rep_core_r5n2 = v(xdut.xcore.rn5a)-v(xdut.xcore.rn5b)
 let vce_core_r5n3 = v(xdut.xcore.rn5b)-v(xdut.xcore.rn5c)
@@ -200,8 +177,8 @@ let vce_core_r5n4 = v(xdut.xcore.rn5c)-v(xdut.xcore.rn5d)
 let rep_core_r5n4 = v(xdut.xcore.rn5c)-v(xdut.xcore.rn5d)
 let vce_core_r5n5 = v(xdut.xcore.rn5d)-v(xdut.hn)
 let rep_core_r5n5 = v(xdut.xcore.rn5d)-v(xdut.hn)
-let vce_core_r6n1 = v(xdut.ap)-v(xdut.xcore.rn6a)
-let rep_core_r6n1 = v(xdut.ap)-v(xdut.xcore.rn6a)
+let vce_core_r6n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn6a)
+let rep_core_r6n1 = v(xdut.xcore.tn)-v(xdut.xcore.rn6a)
 let vce_core_r6n2 = v(xdut.xcore.rn6a)-v(xdut.xcore.rn6b)
 let rep_core_r6n2 = v(xdut.xcore.rn6a)-v(xdut.xcore.rn6b)
 let vce_core_r6n3 = v(xdut.xcore.rn6b)-v(xdut.xcore.rn6c)
@@ -210,26 +187,6 @@ let vce_core_r6n4 = v(xdut.xcore.rn6c)-v(xdut.xcore.rn6d)
 let rep_core_r6n4 = v(xdut.xcore.rn6c)-v(xdut.xcore.rn6d)
 let vce_core_r6n5 = v(xdut.xcore.rn6d)-v(xdut.hn)
 let rep_core_r6n5 = v(xdut.xcore.rn6d)-v(xdut.hn)
-let vce_core_r7n1 = v(xdut.ap)-v(xdut.xcore.rn7a)
-let rep_core_r7n1 = v(xdut.ap)-v(xdut.xcore.rn7a)
-let vce_core_r7n2 = v(xdut.xcore.rn7a)-v(xdut.xcore.rn7b)
-let rep_core_r7n2 = v(xdut.xcore.rn7a)-v(xdut.xcore.rn7b)
-let vce_core_r7n3 = v(xdut.xcore.rn7b)-v(xdut.xcore.rn7c)
-let rep_core_r7n3 = v(xdut.xcore.rn7b)-v(xdut.xcore.rn7c)
-let vce_core_r7n4 = v(xdut.xcore.rn7c)-v(xdut.xcore.rn7d)
-let rep_core_r7n4 = v(xdut.xcore.rn7c)-v(xdut.xcore.rn7d)
-let vce_core_r7n5 = v(xdut.xcore.rn7d)-v(xdut.hn)
-let rep_core_r7n5 = v(xdut.xcore.rn7d)-v(xdut.hn)
-let vce_core_r8n1 = v(xdut.ap)-v(xdut.xcore.rn8a)
-let rep_core_r8n1 = v(xdut.ap)-v(xdut.xcore.rn8a)
-let vce_core_r8n2 = v(xdut.xcore.rn8a)-v(xdut.xcore.rn8b)
-let rep_core_r8n2 = v(xdut.xcore.rn8a)-v(xdut.xcore.rn8b)
-let vce_core_r8n3 = v(xdut.xcore.rn8b)-v(xdut.xcore.rn8c)
-let rep_core_r8n3 = v(xdut.xcore.rn8b)-v(xdut.xcore.rn8c)
-let vce_core_r8n4 = v(xdut.xcore.rn8c)-v(xdut.xcore.rn8d)
-let rep_core_r8n4 = v(xdut.xcore.rn8c)-v(xdut.xcore.rn8d)
-let vce_core_r8n5 = v(xdut.xcore.rn8d)-v(xdut.hn)
-let rep_core_r8n5 = v(xdut.xcore.rn8d)-v(xdut.hn)
 
 * collector-emitter, th_outbuf
 let vcehv_out_qr8 = v(vcc)-v(xdut.xout.vr8)
@@ -277,5 +234,5 @@ let offh_q7p = v(xdut.samp)-v(xdut.xcore.tailp)
 let offh_q7n = v(xdut.samp)-v(xdut.xcore.tailn)
 
 * names written beside each bench's own columns
-set probelist = ( vce_bias_q1 vce_bias_q2 vce_bias_q3 vce_bias_q4 vce_bias_q5 vce_bias_q6 vce_bias_q7 vce_bias_q8 vce_clk_qdb vce_in_q1_1 vce_in_q1_2 vce_in_q1_3 vce_in_q1_4 vce_in_q1_5 vce_in_q1_6 vce_in_q1_7 vce_in_q1_8 vce_in_q1_9 vce_in_q1_10 vce_in_q2_1 vce_in_q2_2 vce_in_q2_3 vce_in_q2_4 vce_in_q2_5 vce_in_q2_6 vce_in_q2_7 vce_in_q2_8 vce_in_q2_9 vce_in_q2_10 vce_in_dcp vce_in_dcn vce_core_q5p_1 vce_core_q5p_2 vce_core_q5p_3 vce_core_q5p_4 vce_core_q5n_1 vce_core_q5n_2 vce_core_q5n_3 vce_core_q5n_4 vcehv_core_q7p_1 vcehv_core_q7p_2 vcehv_core_q7n_1 vcehv_core_q7n_2 vce_core_r1p1 rep_core_r1p1 vce_core_r1p2 rep_core_r1p2 vce_core_r1p3 rep_core_r1p3 vce_core_r1p4 rep_core_r1p4 vce_core_r1p5 rep_core_r1p5 vce_core_r2p1 rep_core_r2p1 vce_core_r2p2 rep_core_r2p2 vce_core_r2p3 rep_core_r2p3 vce_core_r2p4 rep_core_r2p4 vce_core_r2p5 rep_core_r2p5 vce_core_r3p1 rep_core_r3p1 vce_core_r3p2 rep_core_r3p2 vce_core_r3p3 rep_core_r3p3 vce_core_r3p4 rep_core_r3p4 vce_core_r3p5 rep_core_r3p5 vce_core_r4p1 rep_core_r4p1 vce_core_r4p2 rep_core_r4p2 vce_core_r4p3 rep_core_r4p3 vce_core_r4p4 rep_core_r4p4 vce_core_r4p5 rep_core_r4p5 vce_core_r5p1 rep_core_r5p1 vce_core_r5p2 rep_core_r5p2 vce_core_r5p3 rep_core_r5p3 vce_core_r5p4 rep_core_r5p4 vce_core_r5p5 rep_core_r5p5 vce_core_r6p1 rep_core_r6p1 vce_core_r6p2 rep_core_r6p2 vce_core_r6p3 rep_core_r6p3 vce_core_r6p4 rep_core_r6p4 vce_core_r6p5 rep_core_r6p5 vce_core_r7p1 rep_core_r7p1 vce_core_r7p2 rep_core_r7p2 vce_core_r7p3 rep_core_r7p3 vce_core_r7p4 rep_core_r7p4 vce_core_r7p5 rep_core_r7p5 vce_core_r8p1 rep_core_r8p1 vce_core_r8p2 rep_core_r8p2 vce_core_r8p3 rep_core_r8p3 vce_core_r8p4 rep_core_r8p4 vce_core_r8p5 rep_core_r8p5 vce_core_r1n1 rep_core_r1n1 vce_core_r1n2 rep_core_r1n2 vce_core_r1n3 rep_core_r1n3 vce_core_r1n4 rep_core_r1n4 vce_core_r1n5 rep_core_r1n5 vce_core_r2n1 rep_core_r2n1 vce_core_r2n2 rep_core_r2n2 vce_core_r2n3 rep_core_r2n3 vce_core_r2n4 rep_core_r2n4 vce_core_r2n5 rep_core_r2n5 vce_core_r3n1 rep_core_r3n1 vce_core_r3n2 rep_core_r3n2 vce_core_r3n3 rep_core_r3n3 vce_core_r3n4 rep_core_r3n4 vce_core_r3n5 rep_core_r3n5 vce_core_r4n1 rep_core_r4n1 vce_core_r4n2 rep_core_r4n2 vce_core_r4n3 rep_core_r4n3 vce_core_r4n4 rep_core_r4n4 vce_core_r4n5 rep_core_r4n5 vce_core_r5n1 rep_core_r5n1 vce_core_r5n2 rep_core_r5n2 vce_core_r5n3 rep_core_r5n3 vce_core_r5n4 rep_core_r5n4 vce_core_r5n5 rep_core_r5n5 vce_core_r6n1 rep_core_r6n1 vce_core_r6n2 rep_core_r6n2 vce_core_r6n3 rep_core_r6n3 vce_core_r6n4 rep_core_r6n4 vce_core_r6n5 rep_core_r6n5 vce_core_r7n1 rep_core_r7n1 vce_core_r7n2 rep_core_r7n2 vce_core_r7n3 rep_core_r7n3 vce_core_r7n4 rep_core_r7n4 vce_core_r7n5 rep_core_r7n5 vce_core_r8n1 rep_core_r8n1 vce_core_r8n2 rep_core_r8n2 vce_core_r8n3 rep_core_r8n3 vce_core_r8n4 rep_core_r8n4 vce_core_r8n5 rep_core_r8n5 vcehv_out_qr8 vce_out_qop1 vce_out_qop2 vce_out_qop3 vce_out_qop4 vce_out_qop5 vce_out_qop6 vce_out_qop7 vce_out_qop8 vce_out_qon1 vce_out_qon2 vce_out_qon3 vce_out_qon4 vce_out_qon5 vce_out_qon6 vce_out_qon7 vce_out_qon8 head_tailp head_tailn head_outp head_outn head_vr8 head_r8 head_clktail head_samp head_hold vbc_q5p vbc_q5n vbc_q7p vbc_q7n vbc_qop vbc_qon vbc_qr8 offh_q5p offh_q5n offh_q7p offh_q7n )
+set probelist = ( vce_bias_q1 vce_bias_q2 vce_bias_q3 vce_bias_q4 vce_bias_q5 vce_bias_q6 vce_bias_q7 vce_bias_q8 vce_clk_qdb vce_in_q1_1 vce_in_q1_2 vce_in_q1_3 vce_in_q1_4 vce_in_q1_5 vce_in_q1_6 vce_in_q1_7 vce_in_q1_8 vce_in_q1_9 vce_in_q1_10 vce_in_q2_1 vce_in_q2_2 vce_in_q2_3 vce_in_q2_4 vce_in_q2_5 vce_in_q2_6 vce_in_q2_7 vce_in_q2_8 vce_in_q2_9 vce_in_q2_10 vce_in_dcp vce_in_dcn vce_core_q5p_1 vce_core_q5p_2 vce_core_q5p_3 vce_core_q5p_4 vce_core_q5n_1 vce_core_q5n_2 vce_core_q5n_3 vce_core_q5n_4 vcehv_core_q7p_1 vcehv_core_q7p_2 vcehv_core_q7n_1 vcehv_core_q7n_2 vce_core_r1p1 rep_core_r1p1 vce_core_r1p2 rep_core_r1p2 vce_core_r1p3 rep_core_r1p3 vce_core_r1p4 rep_core_r1p4 vce_core_r1p5 rep_core_r1p5 vce_core_r2p1 rep_core_r2p1 vce_core_r2p2 rep_core_r2p2 vce_core_r2p3 rep_core_r2p3 vce_core_r2p4 rep_core_r2p4 vce_core_r2p5 rep_core_r2p5 vce_core_r3p1 rep_core_r3p1 vce_core_r3p2 rep_core_r3p2 vce_core_r3p3 rep_core_r3p3 vce_core_r3p4 rep_core_r3p4 vce_core_r3p5 rep_core_r3p5 vce_core_r4p1 rep_core_r4p1 vce_core_r4p2 rep_core_r4p2 vce_core_r4p3 rep_core_r4p3 vce_core_r4p4 rep_core_r4p4 vce_core_r4p5 rep_core_r4p5 vce_core_r5p1 rep_core_r5p1 vce_core_r5p2 rep_core_r5p2 vce_core_r5p3 rep_core_r5p3 vce_core_r5p4 rep_core_r5p4 vce_core_r5p5 rep_core_r5p5 vce_core_r6p1 rep_core_r6p1 vce_core_r6p2 rep_core_r6p2 vce_core_r6p3 rep_core_r6p3 vce_core_r6p4 rep_core_r6p4 vce_core_r6p5 rep_core_r6p5 vce_core_r1n1 rep_core_r1n1 vce_core_r1n2 rep_core_r1n2 vce_core_r1n3 rep_core_r1n3 vce_core_r1n4 rep_core_r1n4 vce_core_r1n5 rep_core_r1n5 vce_core_r2n1 rep_core_r2n1 vce_core_r2n2 rep_core_r2n2 vce_core_r2n3 rep_core_r2n3 vce_core_r2n4 rep_core_r2n4 vce_core_r2n5 rep_core_r2n5 vce_core_r3n1 rep_core_r3n1 vce_core_r3n2 rep_core_r3n2 vce_core_r3n3 rep_core_r3n3 vce_core_r3n4 rep_core_r3n4 vce_core_r3n5 rep_core_r3n5 vce_core_r4n1 rep_core_r4n1 vce_core_r4n2 rep_core_r4n2 vce_core_r4n3 rep_core_r4n3 vce_core_r4n4 rep_core_r4n4 vce_core_r4n5 rep_core_r4n5 vce_core_r5n1 rep_core_r5n1 vce_core_r5n2 rep_core_r5n2 vce_core_r5n3 rep_core_r5n3 vce_core_r5n4 rep_core_r5n4 vce_core_r5n5 rep_core_r5n5 vce_core_r6n1 rep_core_r6n1 vce_core_r6n2 rep_core_r6n2 vce_core_r6n3 rep_core_r6n3 vce_core_r6n4 rep_core_r6n4 vce_core_r6n5 rep_core_r6n5 vcehv_out_qr8 vce_out_qop1 vce_out_qop2 vce_out_qop3 vce_out_qop4 vce_out_qop5 vce_out_qop6 vce_out_qop7 vce_out_qop8 vce_out_qon1 vce_out_qon2 vce_out_qon3 vce_out_qon4 vce_out_qon5 vce_out_qon6 vce_out_qon7 vce_out_qon8 head_tailp head_tailn head_outp head_outn head_vr8 head_r8 head_clktail head_samp head_hold vbc_q5p vbc_q5n vbc_q7p vbc_q7n vbc_qop vbc_qon vbc_qr8 offh_q5p offh_q5n offh_q7p offh_q7n )
 .endc

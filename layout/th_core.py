@@ -36,9 +36,14 @@ Q5_UNITS = 4
 Q7_UNITS = 2
 # The last replica string of each side trims the null. Its Nx (1 to 10) must match
 # cells/th_core.spice.
-REPLICA_STRINGS = 7
-TRIM_NX = 5
+REPLICA_STRINGS = 5
+TRIM_NX = 3
 REPLICA_JUNCTIONS = 5
+# R_X delays the strings' drive as R_B delays B5, and its length must match cells/th_core.spice
+DELAY_LENGTH = 49.6
+# The crossed strap is a Metal3 plate on the string top under a Metal4 plate on the hold, with
+# about 0.5 fF per um of its length.
+STRAP_LENGTH = 6.4
 TAIL_UNITS = 12
 TAIL_COLUMNS = 4
 
@@ -50,6 +55,7 @@ DEVICES = {
     "trim": ("npn13G2", {"Nx": TRIM_NX}),
     "hold_cap": ("cmim", {"w": "25.8u", "l": "25.8u"}),
     "base_res": ("rppd", {"w": "2u", "l": "9.8u", "b": 0}),
+    "delay_res": ("rsil", {"w": "0.5u", "l": f"{DELAY_LENGTH}u"}),
     "hold_switch": ("nmosHV", {"w": "40u", "l": "0.45u", "ng": 8}),
     "tail": ("nmosHV", {"w": "40u", "l": "1u", "ng": 8}),
 }
@@ -58,7 +64,7 @@ DEVICES = {
 ROW_PITCH = 9.0
 TRACK = 1.0
 TRACK_PITCH = 1.6
-TOP_TRACKS = ["VSS", "HP", "VSS", "HN", "VSS", "AN", "VSS", "AP", "VSS"]
+TOP_TRACKS = ["VSS", "HP", "VSS", "HN", "VSS", "AN", "VSS", "AP", "VSS", "TN", "VSS", "TP", "VSS"]
 BOTTOM_TRACKS = ["VSS", "B5P", "VSS", "B5N", "VSS", "TAILP", "VSS", "TAILN", "VSS", "SAMP"]
 HOLD_TRACKS = ["VSS", "HP", "VSS", "HN", "VSS"]
 STRING_PITCH = 8.0
@@ -248,19 +254,21 @@ def replica_columns():
     return columns
 
 
-# replica strings, one column each, driven from the other side's A
+# replica strings, one column each, driven from their own side's top track
 def draw_replicas(core, base_y, top, hold):
     columns = replica_columns()
-    last = base_y + JUNCTION_PITCH * (REPLICA_JUNCTIONS - 1)
-    a_low = min(top["AP"], top["AN"])
+    t_low = min(top["TP"], top["TN"])
     h_high = max(hold["HP"], hold["HN"]) + TRACK
     for column, (side, number, key) in enumerate(columns):
         x = (column - (len(columns) - 1) / 2) * STRING_PITCH
         # take the base and collector bars and the emitter's far end from the PCell
         bars = [bar for bar in core.shapes(key, "m1") if bar.left < -0.9]
         reach = core.shapes(key, "m2")[0].right - 0.575
+        # abut the cells, so that each mid-node's strap spans only the gap between two cells
+        pitch = core.cells[key].dbbox().width() + JUNCTION_PITCH - core.cells["replica"].dbbox().width()
+        last = base_y + pitch * (REPLICA_JUNCTIONS - 1)
         for junction in range(REPLICA_JUNCTIONS):
-            y = base_y + JUNCTION_PITCH * junction
+            y = base_y + pitch * junction
             trans = core.place(key, x, y, 1 if side == "P" else 5)
             # tie collector to base at the lower end
             core.local(trans, "m1", -1.9, bars[0].bottom, -1.2, bars[-1].top)
@@ -268,16 +276,53 @@ def draw_replicas(core, base_y, top, hold):
                 core.local(trans, "m1", -1.9, bar.bottom, bar.left + 0.025, bar.top)
             core.via(x - 0.35, y - 1.9, x + 0.35, y - 1.2, 1, 2)
             if junction < REPLICA_JUNCTIONS - 1:
-                core.box("m2", x - 0.3, y + reach, x + 0.3, y + JUNCTION_PITCH - 1.2)
+                core.box("m2", x - 0.3, y + reach, x + 0.3, y + pitch - 1.2)
                 node = f"R{side}{number}{'ABCDEFGH'[junction]}"
-                core.label(node, "m2", x - 0.3, y + 20.0, x + 0.3, y + 21.0, port=False)
+                middle = y + (reach + pitch - 1.2) / 2
+                core.label(node, "m2", x - 0.3, middle - 0.5, x + 0.3, middle + 0.5, port=False)
         core.via(x - 0.35, base_y - 1.9, x + 0.35, base_y - 1.2, 2, 4)
-        core.box("m4", x - 0.35, a_low, x + 0.35, base_y - 1.2)
-        low = top["A" + other(side)]
+        core.box("m4", x - 0.35, t_low, x + 0.35, base_y - 1.2)
+        low = top["T" + side]
         core.via(x - 0.35, low, x + 0.35, low + TRACK, 3, 4)
         core.box("m2", x - 0.3, last + reach, x + 0.3, h_high)
         low = hold["H" + side]
         core.via(x - 0.3, low, x + 0.3, low + TRACK, 2, 3)
+
+
+# R_X and the crossed strap of one side, in the gap between the replica array and the hold riser
+def draw_cross(core, side, top, base_y, array_half, hold_x):
+    def mirror(value):
+        return value if side == "P" else -value
+
+    edge = array_half + 2.4
+    tap, drop, body = mirror(-edge - 5.6), mirror(-edge), mirror(-edge - 2.8)
+    plate_low, plate_high = base_y + 6.0, base_y + 6.0 + STRAP_LENGTH
+    low_end = plate_high + 2.0
+    high_end = low_end + DELAY_LENGTH
+
+    # stand R_X upright above the strap
+    core.place("delay_res", body - 0.25, low_end)
+
+    # tap the opposite A with a Metal2 riser, clear of the grounded line between row units
+    drive = top["A" + other(side)]
+    core.box("m2", tap - 0.3, drive, tap + 0.3, low_end - 0.2)
+    core.via(tap - 0.3, drive, tap + 0.3, drive + TRACK, 2, 3)
+    core.box("m1", tap - 0.3, low_end - 0.8, body + mirror(0.23), low_end - 0.07)
+    core.via(tap - 0.3, low_end - 0.8, tap + 0.3, low_end - 0.2, 1, 2)
+
+    # bring R_X's far end down to this side's top track
+    string_top = top["T" + side]
+    core.box("m1", body - mirror(0.23), high_end + 0.07, drop + mirror(0.3), high_end + 0.8)
+    core.via(drop - 0.3, high_end + 0.2, drop + 0.3, high_end + 0.8, 1, 2)
+    core.box("m2", drop - 0.3, string_top, drop + 0.3, high_end + 0.8)
+    core.via(drop - 0.3, string_top, drop + 0.3, string_top + TRACK, 2, 3)
+
+    # cross the string top onto this side's hold, behind R_X as the strings are
+    core.box("m4", hold_x, plate_low - 0.4, mirror(-edge - 0.8), plate_high + 0.4)
+    core.box("m3", tap + mirror(0.6), plate_low, drop + mirror(0.3), plate_high)
+    core.via(drop - 0.3, plate_high - 1.0, drop + 0.3, plate_high, 2, 3)
+    core.label("T" + side, "m3", mirror(-edge - 2.8), string_top, mirror(-edge - 1.8),
+               string_top + TRACK, port=False)
 
 
 def draw_mos(core, key, x, y):
@@ -423,6 +468,8 @@ def build(core):
     hold = track_group(core, HOLD_TRACKS, hold_tie + 1.8, 1, h_column + 0.6, h_column + 2.6,
                        hold_tie)
     draw_replicas(core, base_y, top, hold)
+    for name, sign in (("P", -1), ("N", 1)):
+        draw_cross(core, name, top, base_y, array_half, sign * (h_column + 0.6))
 
     # raise the hold nodes beside the replica array
     for name, sign in (("HP", -1), ("HN", 1)):
