@@ -43,9 +43,7 @@ VCKB srckb ckb2 pulse(0 {vclk} 5n 50p 50p 4.95n 10n 11)
 VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {vclk})
 
 * operating point by a supply ramp, as in the whole IP
-.control
-optran 1 0 0 1n 300n 50n
-.endc
+.include settle.inc
 
 .save v(clk) v(ap) v(an) v(hp) v(hn) v(voutp) v(voutn) v(samp) v(hold) v(vcc)
 .save v(xdut.b5p) v(xdut.b5n) v(xdut.tailp) v(xdut.tailn)

@@ -2,6 +2,8 @@
 
 .include ../top/shroudhold.spice
 .include harness.inc
+* settle the replica strings first, because the null is deeper than their unsettled bias
+.include settle.inc
 .include saves.inc
 
 * mid-scale for the operating point, then a tone that crosses zero at the last hold edge (105 ns)
