@@ -22,10 +22,12 @@ XMTC TC NB VSS VSS sg13_hv_nmos w=40u l=1u ng=8 m=13
 XM2A DA VCG CA VSS sg13_hv_nmos w=80u l=0.45u ng=16
 XM2B DB VCG CB VSS sg13_hv_nmos w=80u l=0.45u ng=16
 
-* loads, 1.3 mA x 1.08 kohm = 1.4 V swing
+* loads, 1.3 mA x 1.1 kohm = 1.4 V swing
 * on the SAMP side the level diode's 0.6 mA drops another 0.65 V, which matches node A's offset from VCC
-XRLA VCC DA VSS rppd w=1u l=4.0u
-XRLB VCC DB VSS rppd w=1u l=4.0u
+* 2 um wide, because 1 um bodies moved SAMP's low level by up to 66 mV over 30 mismatch samples at
+* the slow corner and took its sink under 0.25 V of headroom
+XRLA VCC DA VSS rppd w=2u l=8.23u
+XRLB VCC DB VSS rppd w=2u l=8.23u
 
 * SAMP level diode, collector on base so Vce is one Vbe
 XQDB DB DB SAMP VSS npn13G2 Nx=2
