@@ -8,10 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waveform
+from . import clock, tone, waveform
 from .errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# pseudo-transient operating point of the benches, long enough for the replica strings to settle
+SETTLE = f".include {ROOT / 'benches' / 'settle.inc'}\n"
+
+# a node voltage as ngspice's print all writes it
+NODE_VOLTAGE = re.compile(r"^\s*([A-Za-z0-9_.]+) = (\S+)\s*$", re.MULTILINE)
+FIXED_NODE = re.compile(r"^v\S*\s+(\S+)\s+0\s", re.IGNORECASE | re.MULTILINE)
 
 # Full scale is 1 Vpp differential
 FULL_SCALE = 0.5
@@ -35,6 +42,13 @@ JUNCTION_FREQUENCY = 10e6
 # Above this forward bias the unit's diffusion charge swamps its depletion charge in the ac run,
 # so the depletion capacitance is held at its value here up to the track level.
 DEPLETION_LIMIT = 0.55
+
+# Full-scale hold: A swings at the tone through eleven clock periods and a 42.6 ns hold, as in
+# the feedthrough bench, and the tone is fitted from 1 ns after the last falling clock crossing
+TONE = 47e6
+SWING_HOLD = 105e-9
+SWING_SKIP = 1e-9
+SWING_WINDOW = 42.553e-9
 
 # Hold-edge transient: the clock falls at 5, 15 and 25 ns, and the last edge is measured
 EDGE_AT = 25e-9
@@ -80,7 +94,34 @@ class Runner:
         self.directory.mkdir(parents=True, exist_ok=True)
         (self.directory / ".spiceinit").write_text(SPICEINIT.format(kit=kit_folder(self.header)))
 
-    def run(self, name, body):
+    def run(self, name, body, guess=False):
+        """Run one deck; with guess, Newton's method starts from a settled pseudo-transient.
+
+        Newton's method alone fails at the fast corner, and an ac analysis after the
+        pseudo-transient operating point comes out wrong, so a first run of the same circuit
+        settles it by pseudo-transient and its node voltages become the second run's nodesets.
+        """
+        if guess:
+            circuit = body[: body.index(".control")]
+            text = self.simulate(f"{name}_guess", f"{circuit}\n{SETTLE}\n{CONTROL_HEAD}op\nprint all\n.endc\n")
+            fixed = {node.lower() for node in FIXED_NODE.findall(circuit)}
+            guesses = []
+            for node, value in NODE_VOLTAGE.findall(text):
+                if node.lower() in fixed:
+                    continue
+                try:
+                    guesses.append(f".nodeset v({node})={float(value):.9g}")
+                except ValueError:
+                    raise MeasurementError(f"{name}_guess: node {node} printed as {value!r}") from None
+            if not guesses:
+                raise MeasurementError(f"{name}_guess: no node voltage printed")
+            body = circuit + "\n".join(guesses) + "\n" + body[len(circuit):]
+        text = self.simulate(name, body)
+        if guess and "Transient op" in text:
+            raise MeasurementError(f"{name}: Newton's method fell back to the pseudo-transient operating point")
+        return text
+
+    def simulate(self, name, body):
         deck = self.directory / f"{name}.sp"
         log = self.directory / f"{name}.log"
         deck.write_text(
@@ -256,6 +297,62 @@ xout vcc 0 hp hn nb voutp voutn th_outbuf
 {loads()}"""
 
 
+def swing_deck(levels):
+    """The core clocked into hold while both A nodes swing at full scale in antiphase.
+
+    Each A is driven through the buffer's own output resistance, from the level that puts it at
+    mid-scale under the core's load, because an ideal drive hides the core's edge currents from
+    A and leaves the strings' bias in another state than in the whole IP.
+    """
+    bias = BIAS_SOURCES.format(**levels)
+    sources = []
+    for side, sign in (("p", 1), ("n", -1)):
+        swing = sign * (levels["a_high_p"] - levels["a_low_p"]) / 2
+        level = levels[f"a_mid_{side}"] + levels["r_load"] * levels["a_load_p"]
+        sources.append(f"VA{side.upper()} sa{side} 0 sin({level:.9f} {swing:.9f} "
+                       f"{TONE:g} {SWING_HOLD - 4 / TONE:.6g})")
+        sources.append(f"RA{side.upper()} sa{side} a{side} {levels['r_load']:.6g}")
+    drive = "\n".join(sources)
+    return f"""VCC vcc 0 {{vdd}}
+{bias}xclk vcc 0 clk clkb nb pb samp hold th_clkshift
+xcore vcc 0 ap an samp hold nb hp hn th_core
+xout vcc 0 hp hn nb voutp voutn th_outbuf
+{loads()}
+{drive}
+
+* eleven clock periods from track, then held, as in the feedthrough bench
+VCK srck ck2 pulse({{vclk}} 0 5n 50p 50p 4.95n 10n 11)
+VCK2 ck2 0 pwl(0 0 110n 0 110.05n {{-vclk}})
+VCKB srckb ckb2 pulse(0 {{vclk}} 5n 50p 50p 4.95n 10n 11)
+VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {{vclk}})
+RCK srck clk 50
+RCKB srckb clkb 50
+
+{SETTLE}
+{CONTROL_HEAD}tran 10p {SWING_HOLD + SWING_SKIP + SWING_WINDOW + 1e-9:.6g}
+let clk = v(clk)
+let adiff = v(ap) - v(an)
+let hdiff = v(hp) - v(hn)
+wrdata swing.txt clk adiff hdiff
+.endc
+"""
+
+
+def swing_ratio(data):
+    """Held differential H over differential A at the tone, as a complex ratio."""
+    time = data["time"]
+    rising, falling = clock.crossings(time, data["clk"])
+    if falling.size == 0:
+        raise MeasurementError("swing.txt: the clock never falls")
+    start = falling[-1] + SWING_SKIP
+    if rising.size and rising[-1] > falling[-1]:
+        raise MeasurementError("swing.txt: the clock ends in track")
+    held = tone.tone_fit(time, data["hdiff"], TONE, start, start + SWING_WINDOW)
+    drive = tone.tone_fit(time, data["adiff"], TONE, start, start + SWING_WINDOW)
+    inphase, quadrature = tone.residual_parts(drive, held)
+    return complex(inphase, quadrature)
+
+
 def hold_deck(levels, level="mid", driven=None, output=None):
     """The core in hold at one input level, with one port driven in ac or none.
 
@@ -286,7 +383,8 @@ let b5_hold_p = v(xcore.b5p)
 let samp_hold = v(samp)
 let leak_p = i(vhp)
 let leak_n = i(vhn)
-print b5_hold_p samp_hold leak_p leak_n
+let a_load_p = -i(vap)
+print b5_hold_p samp_hold leak_p leak_n a_load_p
 {analysis}.endc
 """
 
@@ -443,7 +541,7 @@ def simulate(runner):
         levels[name] = printed(text, name)
 
     # Track
-    text = runner.run("track", track_deck(levels))
+    text = runner.run("track", track_deck(levels), guess=True)
     for name in ("a_mid_p", "a_mid_n", "h_mid_p", "h_mid_n", "b5_track_p", "samp_track", "r_load"):
         levels[name] = printed(text, name)
     static = runner.read(
@@ -457,19 +555,24 @@ def simulate(runner):
         "track_ac.txt", ("gin_re", "gin_im", "gh_re", "gh_im", "gout_re", "gout_im"), "frequency"
     )
 
+
     # Hold, each port of the core driven in turn
-    text = runner.run("hold_ap", hold_deck(levels, driven="vap", output="hold_ap.txt"))
-    for name in ("b5_hold_p", "samp_hold"):
+    text = runner.run("hold_ap", hold_deck(levels, driven="vap", output="hold_ap.txt"), guess=True)
+    for name in ("b5_hold_p", "samp_hold", "a_load_p"):
         levels[name] = printed(text, name)
     columns = ("into_hp_re", "into_hp_im", "into_hn_re", "into_hn_im")
     driven = {}
     for port in ("ap", "an", "hp"):
         if port != "ap":
-            runner.run(f"hold_{port}", hold_deck(levels, driven="v" + port, output=f"hold_{port}.txt"))
+            runner.run(f"hold_{port}", hold_deck(levels, driven="v" + port, output=f"hold_{port}.txt"), guess=True)
         driven[port] = runner.read(f"hold_{port}.txt", columns, "frequency")
+    # Full-scale hold, for what the small-signal couplings leave out
+    runner.run("swing", swing_deck(levels))
+    swing = swing_ratio(runner.read("swing.txt", ("clk", "adiff", "hdiff"), "time"))
+
     leakage = {}
     for level in ("high", "low"):
-        text = runner.run(f"hold_{level}", leak_deck(levels, level))
+        text = runner.run(f"hold_{level}", leak_deck(levels, level), guess=True)
         if abs(printed(text, "reached") - 1) > 1e-6:
             raise MeasurementError(f"hold_{level}: the walk to full scale stopped short")
         leakage[f"leak_{level}_p"] = printed(text, "leak_p")
@@ -492,7 +595,7 @@ def simulate(runner):
     r_base = printed(text, "r_base")
 
     # Noise
-    text = runner.run("noise", noise_deck(levels))
+    text = runner.run("noise", noise_deck(levels), guess=True)
     s_a = printed(text, "s_a")
 
     return {
@@ -501,6 +604,7 @@ def simulate(runner):
         "g_in": complex_column(track, "gin"),
         "g_h": complex_column(track, "gh"),
         "g_out": complex_column(track, "gout"),
+        "swing": swing,
         "static": static,
         "driven": driven,
         "leakage": leakage,
@@ -550,6 +654,16 @@ def fit(raw, corner, temperature, vdd):
     y21 = -complex_column(driven["hp"], "into_hn")
     c_hold = (y11 - y21) / (1j * omega)
 
+    # What the small-signal couplings leave out at full scale, as a capacitance at the tone
+    # The junctions' capacitance changes over the 1 Vpp swing, and with a null near 30 ppm of
+    # Q5's coupling that shift is as large as the residual itself.
+    def at_tone(values):
+        where, grid = np.log(TONE), np.log(frequency)
+        return complex(np.interp(where, grid, values.real), np.interp(where, grid, values.imag))
+
+    small = at_tone((c_q5_p - c_rep_p + c_q5_n - c_rep_n) / 2)
+    c_swing = at_tone(c_hold) * raw["swing"] - small
+
     # Track bandwidth
     reference = near(frequency, 100e6)
     c_hold_low = float(c_hold[0].real)
@@ -586,6 +700,7 @@ def fit(raw, corner, temperature, vdd):
         "c_rep_p_f": pairs(c_rep_p),
         "c_rep_n_f": pairs(c_rep_n),
         "c_hold_f": pairs(c_hold),
+        "c_swing_f": [float(c_swing.real), float(c_swing.imag)],
         "r_load_ohm": levels["r_load"],
         "r_emitter_ohm": r_emitter,
         "r_base_ohm": raw["r_base"],

@@ -49,6 +49,7 @@ SCALARS = (
 SPECTRA = ("g_in", "g_out", "c_q5_p_f", "c_q5_n_f", "c_rep_p_f", "c_rep_n_f", "c_hold_f")
 POLYNOMIALS = ("buffer_poly", "follower_poly", "output_poly")
 PAIRS = ("leak_high_a", "leak_low_a", "hold_step_v")
+COMPLEX = ("c_swing_f",)
 COUNTS = ("q5_units", "q7_units")
 POSITIVE = ("r_load_ohm", "r_emitter_ohm", "r_base_ohm", "q5_unit_c", "q7_unit_c", "buffer_noise_v2_hz")
 
@@ -66,6 +67,7 @@ class Parameters:
     c_rep_p_f: np.ndarray
     c_rep_n_f: np.ndarray
     c_hold_f: np.ndarray
+    c_swing_f: complex
     r_load_ohm: float
     r_emitter_ohm: float
     r_base_ohm: float
@@ -113,7 +115,7 @@ def parse(data, where="parameters"):
     fields = {}
     missing = [
         name
-        for name in ("corner", "frequency_hz") + SCALARS + SPECTRA + POLYNOMIALS + PAIRS + COUNTS
+        for name in ("corner", "frequency_hz") + SCALARS + SPECTRA + POLYNOMIALS + PAIRS + COUNTS + COMPLEX
         if name not in data
     ]
     if missing:
@@ -154,6 +156,12 @@ def parse(data, where="parameters"):
             pairs.append(complex(number(name, pair[0]), number(name, pair[1])))
         fields[name] = np.array(pairs)
 
+    for name in COMPLEX:
+        value = data[name]
+        if not isinstance(value, list) or len(value) != 2:
+            raise MeasurementError(f"{where}: {name} must be one [real, imaginary] pair")
+        fields[name] = complex(number(name, value[0]), number(name, value[1]))
+
     for name in POLYNOMIALS + PAIRS:
         value = data[name]
         if not isinstance(value, list) or len(value) < 2:
@@ -169,11 +177,13 @@ def parse(data, where="parameters"):
 # Feedthrough
 # Q5's coupling from its own side's A and the replica network's from the opposite A are both
 # capacitances C = Y / jw. With A driven differentially and H left free,
-#   H_ft = g_in * ((C5p - Crep_p) + (C5n - Crep_n)) / 2 / C_hold * g_out
+#   H_ft = g_in * (((C5p - Crep_p) + (C5n - Crep_n)) / 2 + C_swing) / C_hold * g_out
+# where C_swing is the full-scale hold's residual beyond the small-signal one, taken at the tone
+# and held as a fixed capacitance over frequency.
 
 def feedthrough_gain(p, frequency):
     residual = (p.at("c_q5_p_f", frequency) - p.at("c_rep_p_f", frequency)
-                + p.at("c_q5_n_f", frequency) - p.at("c_rep_n_f", frequency)) / 2
+                + p.at("c_q5_n_f", frequency) - p.at("c_rep_n_f", frequency)) / 2 + p.c_swing_f
     return p.at("g_in", frequency) * residual / p.at("c_hold_f", frequency) * p.at("g_out", frequency)
 
 

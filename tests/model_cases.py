@@ -25,6 +25,7 @@ def base_parameters(**changes):
         "c_rep_p_f": spectrum_of(9e-15),
         "c_rep_n_f": spectrum_of(9e-15),
         "c_hold_f": spectrum_of(1e-12),
+        "c_swing_f": [0.0, 0.0],
         "r_load_ohm": 150.0,
         "r_emitter_ohm": 1 / (2 * math.pi * 1e9 * 1e-12) - 150.0,
         "r_base_ohm": 1000.0,

@@ -81,3 +81,30 @@ def test_flatten_takes_the_cells_from_the_netlist():
 def test_model_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert modelbench.main() == 1
+
+
+def swing_data(ratio, ends_in_track=False):
+    """A clock that stops in hold at 105 ns, A swinging at the tone, H carrying ratio times A."""
+    time = np.linspace(0, 150e-9, 30001)
+    clk = np.where(((time // 5e-9) % 2 == 0) & (time < 105e-9), 1.2, 0.0)
+    if ends_in_track:
+        clk = np.where(time > 140e-9, 1.2, clk)
+    omega = 2 * np.pi * blocks.TONE
+    adiff = 0.5 * np.sin(omega * time)
+    held = 0.5 * (ratio.real * np.sin(omega * time) + ratio.imag * np.cos(omega * time))
+    hdiff = 0.2 - 1e-3 * (time - 105e-9) / 40e-9 + held
+    return {"time": time, "clk": clk, "adiff": adiff, "hdiff": hdiff}
+
+
+@pytest.mark.parametrize("ratio", [complex(30e-6, -20e-6), complex(-20e-6, 30e-6), complex(0, 5e-6)])
+def test_swing_ratio_reads_both_parts(ratio):
+    print(f"swing: H carries {ratio.real * 1e6:+.0f} and {ratio.imag * 1e6:+.0f} ppm of A")
+    found = blocks.swing_ratio(swing_data(ratio))
+    assert found.real == pytest.approx(ratio.real, abs=0.5e-6)
+    assert found.imag == pytest.approx(ratio.imag, abs=0.5e-6)
+
+
+def test_swing_ratio_refuses_a_clock_back_in_track():
+    print("swing: a clock that rises again after the hold edge")
+    with pytest.raises(MeasurementError, match="ends in track"):
+        blocks.swing_ratio(swing_data(complex(1e-5, 0), ends_in_track=True))

@@ -34,6 +34,17 @@ def test_feedthrough_averages_the_two_sides():
     assert value == pytest.approx(60.0, abs=1e-6)
 
 
+@pytest.mark.parametrize(
+    "swing, expected",
+    [((1e-15, 0.0), 2e-3), ((-0.5e-15, 0.0), 0.5e-3), ((0.0, 1e-15), math.sqrt(2) * 1e-3)],
+    ids=["adds", "cancels_half", "quadrature"],
+)
+def test_feedthrough_adds_the_full_scale_term(swing, expected):
+    print(f"feedthrough: 1 fF of small-signal residual and {swing} F at full scale")
+    value = model.feedthrough_db(model.parse(base_parameters(c_swing_f=list(swing))))
+    assert value == pytest.approx(-20 * math.log10(expected), abs=1e-6)
+
+
 def test_feedthrough_follows_the_buffers():
     print("feedthrough: a buffer gain of 2 takes 6 dB")
     value = model.feedthrough_db(parameters(g_in=spectrum_of(2.0)))
@@ -185,6 +196,8 @@ def test_load_refuses_a_missing_field(tmp_path):
         ("g_in", [[1.0]] * 4, "pairs"),
         ("hold_step_v", [0.05, 0.05, 0.05], "P and N"),
         ("frequency_hz", [1e6, 1e9, 1e8, 1e7], "must rise"),
+        ("c_swing_f", [1e-15], "one \\[real, imaginary\\] pair"),
+        ("c_swing_f", [1e-15, "0"], "not a finite number"),
     ],
 )
 def test_parse_refuses_bad_values(field, value, message):
