@@ -5,48 +5,71 @@ PYTHON ?= python3
 CORNERS := tt,slow,fast
 RUNS := build/signoff
 
+# Long runs pipe signoff's output through scripts/progress.py, which needs bash's PIPESTATUS.
+SHELL := /bin/bash
+PROGRESS = $(PYTHON) scripts/progress.py
+
 # run folders of the sweeps, named by signoff after their benches
 CORNERS_RUN := $(RUNS)/shroudhold.sim.acquire+record+feedthrough+droop+stress/spec
 MC_RUN := $(RUNS)/shroudhold.sim.pedestal/spec
+MC_FEEDTHROUGH_RUN := $(RUNS)/feedthrough.sim.feedthrough/spec
 MODEL_RUN := $(RUNS)/shroudhold.sim.model/spec
+FEEDTHROUGH_5MHZ_RUN := $(RUNS)/feedthrough_5mhz.sim.feedthrough_5mhz/spec
 CORE_RUN := $(RUNS)/shroudhold.sim.feedthrough+acquire+droop/spec
 
-.PHONY: tt corners mc pedestal-budget blocks crossings nodesets layout core model datasheet test pytest signoff
+.PHONY: tt corners mc pedestal-budget blocks crossings tracking nodesets layout core model datasheet test pytest signoff
 
 # whole track-and-hold at typical: full-scale step and the 64-sample record
 tt: layout
 	mkdir -p build
-	signoff sim $(CONFIG) acquire record --corner tt > build/tt.log 2>&1 || { cat build/tt.log; exit 1; }
+	@echo "make tt: acquire and record at tt, about 6 minutes"
+	signoff sim $(CONFIG) acquire record --corner tt 2>&1 | $(PROGRESS) build/tt.log $(RUNS)/shroudhold.sim.acquire+record/spec; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || { cat build/tt.log; exit 1; }
 	$(PYTHON) -m shroudhold.table build/tt.log
 
 # the same benches over process, supply and temperature, recorded in doc/results
 corners: layout
 	mkdir -p build
 	command="signoff sim $(CONFIG) acquire record feedthrough droop stress --corner $(CORNERS)"; \
-	$$command > build/corners.log 2>&1; status=$$?; \
+	echo "make corners: $$command"; \
+	$$command 2>&1 | $(PROGRESS) build/corners.log $(CORNERS_RUN); status=$${PIPESTATUS[0]}; \
 	$(PYTHON) scripts/record.py corners "$$command" build/corners.log $$status $(CORNERS_RUN)
 
-# short fixed-seed mismatch run of the pedestal, recorded in doc/results
+# short fixed-seed mismatch runs of the pedestal and, outside CI, of the feedthrough, recorded in doc/results
 mc: layout
 	mkdir -p build
 	command="signoff sim $(CONFIG) pedestal --corner $(CORNERS) --samples 30"; \
-	$$command > build/mc.log 2>&1; status=$$?; \
-	$(PYTHON) scripts/record.py mc "$$command" build/mc.log $$status $(MC_RUN)
+	echo "make mc: $$command"; \
+	$$command 2>&1 | $(PROGRESS) build/mc.log $(MC_RUN); status=$${PIPESTATUS[0]}; \
+	feedthrough="signoff sim signoff/mismatch/feedthrough.toml feedthrough --corner $(CORNERS) --samples 30"; \
+	echo "make mc: $$feedthrough"; \
+	$$feedthrough 2>&1 | $(PROGRESS) build/mc_feedthrough.log $(MC_FEEDTHROUGH_RUN); feedthrough_status=$${PIPESTATUS[0]}; \
+	$(PYTHON) scripts/record.py mc "$$command" build/mc.log $$status $(MC_RUN) \
+	  --feedthrough "$$feedthrough" build/mc_feedthrough.log $$feedthrough_status $(MC_FEEDTHROUGH_RUN) --corners $(CORNERS)
 
 # each device group's share of the pedestal sigma at tt, against the last make mc run
 pedestal-budget:
 	$(PYTHON) scripts/pedestal_budget.py
 
-# model fitted at every corner against the transistors, recorded in doc/results
+# model fitted at every corner against the transistors, and the whole IP's feedthrough at 5 MHz at
+# fast beside its curve, recorded in doc/results
 model: layout
 	mkdir -p build
 	command="signoff sim $(CONFIG) model --corner $(CORNERS)"; \
-	$$command > build/model.log 2>&1; status=$$?; \
+	echo "make model: $$command"; \
+	$$command 2>&1 | $(PROGRESS) build/model.log $(MODEL_RUN); status=$${PIPESTATUS[0]}; \
+	low="signoff sim signoff/model/feedthrough_5mhz.toml feedthrough_5mhz --corner fast"; \
+	echo "make model: $$low"; \
+	$$low 2>&1 | $(PROGRESS) build/model_5mhz.log $(FEEDTHROUGH_5MHZ_RUN); low_status=$${PIPESTATUS[0]}; \
+	{ echo "## Feedthrough at 5 MHz"; echo; echo "\`$$low\` exited with status $$low_status."; echo; \
+	  echo '```'; grep -E '^(feedthrough_5mhz |Not a sign-off)' build/model_5mhz.log; echo '```'; } > build/model_5mhz.md; \
+	cat build/model_5mhz.md; \
 	tables=""; \
 	for corner in $$(echo $(CORNERS) | tr , ' '); do tables="$$tables $(MODEL_RUN)/model/$$corner/parameters.json"; done; \
 	$(PYTHON) -m shroudhold.model $$tables > build/model_table.md; \
 	cat build/model_table.md; \
-	$(PYTHON) scripts/record.py model "$$command" build/model.log $$status $(MODEL_RUN) --extra build/model_table.md
+	$(PYTHON) scripts/record.py model "$$command" build/model.log $$status $(MODEL_RUN) --extra build/model_table.md --extra build/model_5mhz.md; recorded=$$?; \
+	[ $$recorded -eq 0 ] && [ $$low_status -eq 0 ]
 
 # design benches of the single blocks
 blocks:
@@ -56,8 +79,13 @@ blocks:
 crossings: layout
 	mkdir -p build
 	command="signoff sim signoff/crossings/crossings.toml bias startup bias_loop inbuf core_feedthrough acquire -j 3"; \
-	$$command > build/crossings.log 2>&1; status=$$?; \
+	echo "make crossings: $$command"; \
+	$$command 2>&1 | $(PROGRESS) build/crossings.log $(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+acquire/spec; status=$${PIPESTATUS[0]}; \
 	$(PYTHON) scripts/record.py crossings "$$command" build/crossings.log $$status "$(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+acquire/spec" --config signoff/crossings/crossings.toml
+
+# whole-IP feedthrough of the replica strings and of a fixed cap_cmim over temperature and process, recorded in doc/results
+tracking: layout
+	$(PYTHON) scripts/tracking.py
 
 # draw the switch core
 layout:
@@ -66,16 +94,23 @@ layout:
 # drawn core: DRC, LVS and extraction by signoff, then the whole IP on the extracted core
 core: layout
 	mkdir -p build
+	@echo "make core: signoff run signoff/th_core.toml (DRC, LVS, extraction, the core's bench and faults)"
 	signoff run signoff/th_core.toml > build/core_signoff.log 2>&1; drawn=$$?; \
+	tail -n 1 build/core_signoff.log; \
+	$(PYTHON) scripts/midnodes.py > build/midnodes.md; nodes=$$?; \
+	cat build/midnodes.md; \
 	command="signoff sim $(CONFIG) feedthrough acquire droop --corner $(CORNERS)"; \
-	$$command > build/core.log 2>&1; status=$$?; \
+	echo "make core: $$command"; \
+	$$command 2>&1 | $(PROGRESS) build/core.log $(CORE_RUN); status=$${PIPESTATUS[0]}; \
 	cat build/core_signoff.log >> build/core.log; \
-	$(PYTHON) scripts/record.py core "signoff run signoff/th_core.toml; $$command" build/core.log $$status $(CORE_RUN); recorded=$$?; \
-	[ $$drawn -eq 0 ] && [ $$recorded -eq 0 ]
+	{ echo "## Replica mid-nodes"; echo; echo "Written by \`scripts/midnodes.py\` from the extraction of this run."; echo; \
+	  grep -v '^midnodes: extracting' build/midnodes.md; } > build/midnodes_section.md; \
+	$(PYTHON) scripts/record.py core "signoff run signoff/th_core.toml; $$command" build/core.log $$status $(CORE_RUN) --extra build/midnodes_section.md; recorded=$$?; \
+	[ $$drawn -eq 0 ] && [ $$nodes -eq 0 ] && [ $$recorded -eq 0 ]
 
 # plots of the datasheet, from the runs of corners, mc and model
-datasheet: layout $(CORNERS_RUN)/table.md $(MC_RUN)/table.md $(MODEL_RUN)/table.md
-	$(PYTHON) scripts/datasheet.py --transistors $(CORNERS_RUN) --mc $(MC_RUN) --model $(MODEL_RUN) --out doc/plots
+datasheet: layout $(CORNERS_RUN)/table.md $(MC_RUN)/table.md $(MC_FEEDTHROUGH_RUN)/table.md $(MODEL_RUN)/table.md $(FEEDTHROUGH_5MHZ_RUN)/table.md
+	$(PYTHON) scripts/datasheet.py --transistors $(CORNERS_RUN) --mc $(MC_RUN) --mc-feedthrough $(MC_FEEDTHROUGH_RUN) --model $(MODEL_RUN) --feedthrough-5mhz $(FEEDTHROUGH_5MHZ_RUN) --out doc/plots
 
 $(CORNERS_RUN)/table.md:
 	$(MAKE) corners
@@ -83,7 +118,13 @@ $(CORNERS_RUN)/table.md:
 $(MC_RUN)/table.md:
 	$(MAKE) mc
 
+$(MC_FEEDTHROUGH_RUN)/table.md:
+	$(MAKE) mc
+
 $(MODEL_RUN)/table.md:
+	$(MAKE) model
+
+$(FEEDTHROUGH_5MHZ_RUN)/table.md:
 	$(MAKE) model
 
 # operating-point guesses of the benches, from the tt operating point

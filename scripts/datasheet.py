@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import re
+import shlex
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -24,10 +25,20 @@ from shroudhold.errors import MeasurementError, report  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 LIMITS = ROOT / "signoff" / "shroudhold.limits.toml"
+MISMATCH_CONFIG = ROOT / "signoff" / "mismatch" / "feedthrough.toml"
+LOW_FREQUENCY_CONFIG = ROOT / "signoff" / "model" / "feedthrough_5mhz.toml"
+LOW_FREQUENCY_BENCH = "feedthrough_5mhz"
+LOW_FREQUENCY_CORNER = "fast"
+
+# Second mark of the feedthrough spread, 5 dB above the row
+FEEDTHROUGH_MARK_DB = 65.0
 
 # post.log holds 7 significant digits and command.log 6
 AGREEMENT = 1e-5
 MODEL_AGREEMENT = 1e-4
+
+# atten_db against its in-phase and quadrature parts, each printed with 7 significant digits
+PARTS_AGREEMENT_DB = 1e-3
 
 # Plot style
 SIZE = (6.0, 3.5)
@@ -51,6 +62,8 @@ AFTER_EDGE = 7e-9
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
 SAMPLE_FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
+POST_FAILURE = re.compile(r"^shroudhold\.post feedthrough: (.+)$")
+FEEDTHROUGH_FIGURES = ("atten_db", "inphase_ppm", "quadrature_ppm")
 CSV_COLUMNS = (
     "corner",
     "ft_transistor_db",
@@ -60,6 +73,10 @@ CSV_COLUMNS = (
     "ped_samples",
     "t_acq_ns",
     "record_sfdr_db",
+    "ft_mc_figures",
+    "ft_mc_mean_db",
+    "ft_mc_sigma_db",
+    "ft_mc_worst_db",
 )
 
 
@@ -82,8 +99,10 @@ def read_figures(path, strict=True):
     log also holds progress lines, which are skipped when strict is off.
     """
     path = Path(path)
-    lines = waveform.read_lines(path)
+    return parse_figures(waveform.read_lines(path), path, strict)
 
+
+def parse_figures(lines, path, strict=True):
     figures = {}
     for number, line in enumerate(lines, start=1):
         text = line.strip()
@@ -255,9 +274,8 @@ def acquisition_steps(folder):
 # Mismatch run
 
 
-def pedestal_samples(spec, corner, count):
-    """ped_mv of every mismatch sample of one corner, numbered 1 to count."""
-    bench = spec / "pedestal"
+def sample_folders(bench, corner, count):
+    """Folders of every mismatch sample of one corner, numbered 1 to count."""
     if not bench.is_dir():
         raise MeasurementError(f"{bench}: no such folder")
     numbers = []
@@ -273,12 +291,126 @@ def pedestal_samples(spec, corner, count):
         raise MeasurementError(f"{bench}: {corner} lacks sample {shown} of {count}")
     if extra:
         raise MeasurementError(f"{bench}: {corner} has sample {extra[0]}, beyond the {count} expected")
+    return [bench / f"{corner}_sample_{number}" for number in range(1, count + 1)]
 
+
+def pedestal_samples(spec, corner, count):
+    """ped_mv of every mismatch sample of one corner, numbered 1 to count."""
     values = []
-    for number in range(1, count + 1):
-        log = bench / f"{corner}_sample_{number}" / "post.log"
+    for folder in sample_folders(spec / "pedestal", corner, count):
+        log = folder / "post.log"
         values.append(figure(read_figures(log), "ped_mv", log))
     return np.array(values)
+
+
+@dataclass
+class Sample:
+    corner: str
+    number: int
+    log: Path
+    figures: dict
+    reasons: list
+
+
+def feedthrough_sample(folder):
+    """Figures of one feedthrough sample, or the reasons its post gave none.
+
+    The post prints its figures even when one of its own checks fails, and signoff then voids
+    them, so a sample with a failure line keeps no figure.
+    """
+    folder = Path(folder)
+    match = SAMPLE_FOLDER.match(folder.name)
+    if not match or not folder.is_dir():
+        raise MeasurementError(f"{folder}: no such sample folder")
+    log = folder / "post.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file, so the simulation or its post stopped first (see run.log)")
+    lines = waveform.read_lines(log)
+
+    # Blank the failure lines, so that the others keep their line numbers
+    reasons = [found[1] for line in lines if (found := POST_FAILURE.match(line.strip()))]
+    figures = parse_figures(["" if POST_FAILURE.match(line.strip()) else line for line in lines], log)
+    if reasons:
+        return Sample(match[1], int(match[2]), log, {}, reasons)
+    for name in FEEDTHROUGH_FIGURES:
+        figure(figures, name, log)
+    return Sample(match[1], int(match[2]), log, figures, [])
+
+
+def feedthrough_samples(spec, corner, count):
+    """Every feedthrough sample of one corner, numbered 1 to count."""
+    return [feedthrough_sample(folder) for folder in sample_folders(spec / "feedthrough", corner, count)]
+
+
+@dataclass
+class Spread:
+    samples: int
+    figures: int
+    mean: float
+    sigma: float
+    worst: float
+    worst_sample: int
+    under_limit: int
+    under_mark: int
+    inphase: tuple
+    quadrature: tuple
+
+
+def mean_and_sigma(values):
+    """Mean and sample sigma, None where too few values give one."""
+    if len(values) >= 2:
+        return statistics(values)
+    return (float(values[0]) if values else None), None
+
+
+def feedthrough_spread(samples, limit, mark=FEEDTHROUGH_MARK_DB):
+    """Attenuation statistics over the samples with a figure. The worst is the least attenuation."""
+    measured = [sample for sample in samples if not sample.reasons]
+    attenuation = [sample.figures["atten_db"] for sample in measured]
+    mean, sigma = mean_and_sigma(attenuation)
+    worst = min(measured, key=lambda sample: sample.figures["atten_db"]) if measured else None
+    return Spread(
+        samples=len(samples),
+        figures=len(measured),
+        mean=mean,
+        sigma=sigma,
+        worst=worst.figures["atten_db"] if worst else None,
+        worst_sample=worst.number if worst else None,
+        under_limit=sum(value < limit for value in attenuation),
+        under_mark=sum(value < mark for value in attenuation),
+        inphase=mean_and_sigma([sample.figures["inphase_ppm"] for sample in measured]),
+        quadrature=mean_and_sigma([sample.figures["quadrature_ppm"] for sample in measured]),
+    )
+
+
+def mismatch_row(path):
+    """Lower limit and sample count of the configuration's mismatch row on feedthrough.atten_db."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    rows = [row for row in data.get("spec", []) if row.get("figure") == "feedthrough.atten_db" and "samples" in row]
+    if len(rows) != 1:
+        raise MeasurementError(f"{path}: {len(rows)} rows on feedthrough.atten_db with samples, one expected")
+    row = rows[0]
+    for key in ("min", "samples"):
+        value = row.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasurementError(f"{path}: spec {row.get('name')} has no {key}")
+    if row["samples"] != int(row["samples"]) or row["samples"] < 1:
+        raise MeasurementError(f"{path}: spec {row.get('name')} has {row['samples']} samples")
+    return {"name": row.get("name", ""), "min": float(row["min"]), "samples": int(row["samples"])}
+
+
+def core_netlist(spec):
+    """Which th_core netlist the run simulated, from its netlists folder."""
+    netlists = Path(spec).parent / "netlists"
+    if (netlists / "th_core.schematic.spice").is_file():
+        return "schematic core"
+    if (netlists / "th_core.spice").is_file():
+        return "extracted core"
+    raise MeasurementError(f"{netlists}: no th_core netlist")
 
 
 def statistics(values):
@@ -331,6 +463,60 @@ def model_run(folder):
             f"{main['frequency'] / 1e6:.4g} MHz, but parameters.json gives {main['sfdr_db']:.6g} dB"
         )
     return ModelRun(parameters, curve, sweep, ft_model, ft_transistor)
+
+
+# Low-frequency feedthrough run
+
+
+@dataclass
+class TonePoint:
+    corner: str
+    frequency: float
+    atten_db: float
+    inphase_ppm: float
+    quadrature_ppm: float
+    core: str
+
+
+def bench_tone(path, bench):
+    """Tone frequency that the configuration's feedthrough post fits for one bench."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    found = [entry for entry in data.get("bench", []) if entry.get("name") == bench]
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} benches named {bench}, one expected")
+    command = found[0].get("post", "")
+    try:
+        words = shlex.split(command) if isinstance(command, str) else []
+    except ValueError:
+        words = []
+    if words[:4] != ["python3", "-m", "shroudhold.post", "feedthrough"]:
+        raise MeasurementError(f"{path}: bench {bench} has no feedthrough post")
+
+    # argparse stops with SystemExit on a bad option, after printing the usage
+    try:
+        args = post.parser().parse_args(words[3:])
+    except SystemExit:
+        raise MeasurementError(f"{path}: bench {bench} has a post that does not parse: {command}") from None
+    return args.f
+
+
+def tone_point(spec, bench, corner, frequency):
+    """Feedthrough of one run of a tone bench, its attenuation checked against its parts."""
+    folder = run_folder(spec, bench, corner)
+    log = folder / "post.log"
+    figures = read_figures(log)
+    atten, inphase, quadrature = (figure(figures, name, log) for name in FEEDTHROUGH_FIGURES)
+    residual = math.hypot(inphase, quadrature) * 1e-6
+    if not residual > 0:
+        raise MeasurementError(f"{log}: inphase_ppm and quadrature_ppm are both zero")
+    from_parts = -20 * math.log10(residual)
+    if abs(from_parts - atten) > PARTS_AGREEMENT_DB:
+        raise MeasurementError(f"{log}: atten_db = {atten:.7g}, but its parts give {from_parts:.7g}")
+    return TonePoint(corner, frequency, atten, inphase, quadrature, core_netlist(spec))
 
 
 # Plots
@@ -449,7 +635,7 @@ def plot_acquisition(steps, tolerance, colors, limits, path):
     save(chart, path)
 
 
-def plot_feedthrough(runs, colors, limits, path):
+def plot_feedthrough(runs, point, colors, limits, path):
     chart, axes = plt.subplots(figsize=SIZE)
     for corner, run in runs.items():
         axes.semilogx(run.feedthrough["frequency_hz"] / 1e6, run.feedthrough["atten_db"], color=colors[corner], label=f"model {corner}")
@@ -464,6 +650,17 @@ def plot_feedthrough(runs, colors, limits, path):
             color=colors[corner],
             label=f"transistors {corner}, {run.ft_transistor_db:.1f} dB",
         )
+
+    # Mark the low-frequency run apart from the 47 MHz points
+    axes.semilogx(
+        [point.frequency / 1e6],
+        [point.atten_db],
+        marker="s",
+        markersize=6,
+        linestyle="none",
+        color=colors.get(point.corner, COLORS.get(point.corner, "black")),
+        label=f"transistors {point.corner}, {point.frequency / 1e6:g} MHz, {point.atten_db:.1f} dB ({point.core})",
+    )
     axes.axhline(limits["feedthrough_min"], color="black", linestyle="--", linewidth=0.8, label=f"limit {limits['feedthrough_min']:g} dB")
     axes.set_title("Hold-mode feedthrough (model, with transistor points on the extracted core)")
     axes.set_xlabel("frequency (MHz)")
@@ -502,6 +699,51 @@ def plot_pedestal(samples, colors, limits, path):
     save(chart, path, layout=False)
 
 
+def plot_feedthrough_mc(samples, colors, row, core, path):
+    corners = list(samples)
+    tone = post.parser().parse_args(["feedthrough"]).f
+    limit = row["min"]
+    chart, axes = plt.subplots(figsize=SIZE)
+    values, labels = [], []
+    for position, corner in enumerate(corners):
+        spread = feedthrough_spread(samples[corner], limit)
+        measured = [sample for sample in samples[corner] if not sample.reasons]
+        attenuation = [sample.figures["atten_db"] for sample in measured]
+        values += attenuation
+        labels.append(f"{corner}\n{spread.figures} of {spread.samples}")
+
+        # Offset the points by sample number, so that the plot repeats exactly
+        heights = [position + ((sample.number % 7) - 3) * 0.04 for sample in measured]
+        axes.plot(attenuation, heights, marker="o", markersize=3.5, linestyle="none", color=colors[corner], alpha=0.8)
+        if spread.figures:
+            axes.plot([spread.worst], [position], marker="|", markersize=14, markeredgewidth=1.5, color="black",
+                      label="worst sample" if position == 0 else None)
+
+        # Summarize the corner above its strip
+        if spread.sigma is not None:
+            summary = f"mean {spread.mean:.1f} dB, sigma {spread.sigma:.2f} dB, worst {spread.worst:.1f} dB"
+        elif spread.figures:
+            summary = f"one figure, {spread.worst:.1f} dB"
+        else:
+            summary = "no figure"
+        if spread.figures < spread.samples:
+            summary += f", {spread.samples - spread.figures} without a figure"
+        axes.annotate(summary, (1.0, position - 0.3), xycoords=("axes fraction", "data"), xytext=(-4, 0),
+                      textcoords="offset points", ha="right", va="center", fontsize=STYLE["legend.fontsize"])
+
+    axes.axvline(limit, color="black", linestyle="--", linewidth=0.9, label=f"row {row['name']}, at least {limit:g} dB")
+    axes.axvline(FEEDTHROUGH_MARK_DB, color="grey", linestyle=":", linewidth=0.9, label=f"{FEEDTHROUGH_MARK_DB:g} dB")
+    axes.set_xlim(math.floor(min([limit, *values])) - 2, math.ceil(max([FEEDTHROUGH_MARK_DB, *values])) + 2)
+    axes.set_ylim(len(corners) - 0.5, -0.6)
+    axes.set_yticks(range(len(corners)), labels)
+    axes.set_xlabel(f"attenuation at {tone / 1e6:g} MHz (dB)")
+    axes.set_title(f"Feedthrough (schematic blocks, {core}, {len(samples[corners[0]])} fixed-seed samples)")
+    handles, names = axes.get_legend_handles_labels()
+    chart.tight_layout(rect=(0, 0.07, 1, 1))
+    chart.legend(handles, names, loc="lower center", ncol=3, frameon=False)
+    save(chart, path, layout=False)
+
+
 def write_figures(rows, path):
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
@@ -528,11 +770,14 @@ def parse(argv):
     )
     parser.add_argument("--transistors", required=True, help="run of the whole IP with the acquire and record benches")
     parser.add_argument("--mc", required=True, help="mismatch run of the pedestal bench")
+    parser.add_argument("--mc-feedthrough", required=True, help="mismatch run of the feedthrough bench")
     parser.add_argument("--model", required=True, help="run of the model bench")
+    parser.add_argument("--feedthrough-5mhz", required=True, help=f"run of the {LOW_FREQUENCY_BENCH} bench at {LOW_FREQUENCY_CORNER}")
     parser.add_argument("--out", required=True, help="folder for the plots and figures.csv")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners (default: %(default)s)")
     parser.add_argument("--model-corners", help="corners of the model plots, some of --corners (default: all of them)")
     parser.add_argument("--limits", default=str(LIMITS), help="specification limits (default: the project's)")
+    parser.add_argument("--mc-config", default=str(MISMATCH_CONFIG), help="configuration of the feedthrough mismatch run (default: the project's)")
     args = parser.parse_args(argv)
     args.corners = corner_list(parser, "--corners", args.corners)
     if args.model_corners is None:
@@ -550,19 +795,29 @@ def run(args):
     limits = read_limits(args.limits)
     transistors = spec_folder(args.transistors, "--transistors")
     mismatch = spec_folder(args.mc, "--mc")
+    feedthrough_mismatch = spec_folder(args.mc_feedthrough, "--mc-feedthrough")
+    row = mismatch_row(args.mc_config)
+    core = core_netlist(feedthrough_mismatch)
     models = spec_folder(args.model, "--model")
+    low_frequency = spec_folder(args.feedthrough_5mhz, "--feedthrough-5mhz")
     if model_corners != corners:
         say(f"model plots cover {','.join(model_corners)} only")
 
     # Read every input before drawing anything
-    records, steps, runs, samples = {}, {}, {}, {}
+    records, steps, runs, samples, feedthrough = {}, {}, {}, {}, {}
     for corner in corners:
         say(f"reading {corner}")
         if corner in model_corners:
             runs[corner] = model_run(run_folder(models, "model", corner))
         samples[corner] = pedestal_samples(mismatch, corner, int(limits["pedestal_samples"]))
+        feedthrough[corner] = feedthrough_samples(feedthrough_mismatch, corner, row["samples"])
         steps[corner], tolerance = acquisition_steps(run_folder(transistors, "acquire", corner))
         records[corner] = transistor_record(run_folder(transistors, "record", corner))
+    say(f"reading {LOW_FREQUENCY_BENCH} at {LOW_FREQUENCY_CORNER}")
+    tone = bench_tone(LOW_FREQUENCY_CONFIG, LOW_FREQUENCY_BENCH)
+    point = tone_point(low_frequency, LOW_FREQUENCY_BENCH, LOW_FREQUENCY_CORNER, tone)
+    say(f"{LOW_FREQUENCY_BENCH} {point.corner}: {point.atten_db:.2f} dB at {tone / 1e6:g} MHz, "
+        f"in-phase {point.inphase_ppm:.1f} ppm, quadrature {point.quadrature_ppm:.1f} ppm ({point.core})")
 
     # Draw the plots
     out = Path(args.out)
@@ -574,14 +829,16 @@ def run(args):
     plot_model_spectrum(runs[first], first, colors, out / "model_spectrum.png")
     plot_model_sweep(runs, colors, limits, out / "model_sweep.png")
     plot_acquisition(steps, tolerance, colors, limits, out / "acquisition.png")
-    plot_feedthrough(runs, colors, limits, out / "feedthrough.png")
+    plot_feedthrough(runs, point, colors, limits, out / "feedthrough.png")
     plot_pedestal(samples, colors, limits, out / "pedestal.png")
+    plot_feedthrough_mc(feedthrough, colors, row, core, out / "feedthrough_mc.png")
 
     # Write the quoted figures, leaving the model's fields empty where it did not run
     rows = []
     for corner in corners:
         mean, sigma = statistics(samples[corner])
         run_of_model = runs.get(corner)
+        spread = feedthrough_spread(feedthrough[corner], row["min"])
         rows.append({
             "corner": corner,
             "ft_transistor_db": run_of_model.ft_transistor_db if run_of_model else "",
@@ -591,6 +848,10 @@ def run(args):
             "ped_samples": len(samples[corner]),
             "t_acq_ns": max(step.settle for step in steps[corner]) * 1e9,
             "record_sfdr_db": records[corner].sfdr_db,
+            "ft_mc_figures": spread.figures,
+            "ft_mc_mean_db": "" if spread.mean is None else spread.mean,
+            "ft_mc_sigma_db": "" if spread.sigma is None else spread.sigma,
+            "ft_mc_worst_db": "" if spread.worst is None else spread.worst,
         })
     write_figures(rows, out / "figures.csv")
 
