@@ -13,7 +13,12 @@ from .errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# pseudo-transient operating point of the benches, long enough for the replica strings to settle
+# pseudo-transient operating points: the harness's short one, and one long enough for the replica
+# strings to settle
+QUICK = """.control
+optran 1 0 0 1n 300n 50n
+.endc
+"""
 SETTLE = f".include {ROOT / 'benches' / 'settle.inc'}\n"
 
 # a node voltage as ngspice's print all writes it
@@ -94,16 +99,17 @@ class Runner:
         self.directory.mkdir(parents=True, exist_ok=True)
         (self.directory / ".spiceinit").write_text(SPICEINIT.format(kit=kit_folder(self.header)))
 
-    def run(self, name, body, guess=False):
-        """Run one deck; with guess, Newton's method starts from a settled pseudo-transient.
+    def run(self, name, body, guess=None):
+        """Run one deck; with guess, Newton's method starts from a pseudo-transient of it.
 
         Newton's method alone fails at the fast corner, and an ac analysis after the
         pseudo-transient operating point comes out wrong, so a first run of the same circuit
-        settles it by pseudo-transient and its node voltages become the second run's nodesets.
+        takes the pseudo-transient (guess is QUICK or SETTLE) and its node voltages become the
+        second run's nodesets.
         """
         if guess:
             circuit = body[: body.index(".control")]
-            text = self.simulate(f"{name}_guess", f"{circuit}\n{SETTLE}\n{CONTROL_HEAD}op\nprint all\n.endc\n")
+            text = self.simulate(f"{name}_guess", f"{circuit}\n{guess}\n{CONTROL_HEAD}op\nprint all\n.endc\n")
             fixed = {node.lower() for node in FIXED_NODE.findall(circuit)}
             guesses = []
             for node, value in NODE_VOLTAGE.findall(text):
@@ -541,7 +547,7 @@ def simulate(runner):
         levels[name] = printed(text, name)
 
     # Track
-    text = runner.run("track", track_deck(levels), guess=True)
+    text = runner.run("track", track_deck(levels), guess=QUICK)
     for name in ("a_mid_p", "a_mid_n", "h_mid_p", "h_mid_n", "b5_track_p", "samp_track", "r_load"):
         levels[name] = printed(text, name)
     static = runner.read(
@@ -557,14 +563,14 @@ def simulate(runner):
 
 
     # Hold, each port of the core driven in turn
-    text = runner.run("hold_ap", hold_deck(levels, driven="vap", output="hold_ap.txt"), guess=True)
+    text = runner.run("hold_ap", hold_deck(levels, driven="vap", output="hold_ap.txt"), guess=SETTLE)
     for name in ("b5_hold_p", "samp_hold", "a_load_p"):
         levels[name] = printed(text, name)
     columns = ("into_hp_re", "into_hp_im", "into_hn_re", "into_hn_im")
     driven = {}
     for port in ("ap", "an", "hp"):
         if port != "ap":
-            runner.run(f"hold_{port}", hold_deck(levels, driven="v" + port, output=f"hold_{port}.txt"), guess=True)
+            runner.run(f"hold_{port}", hold_deck(levels, driven="v" + port, output=f"hold_{port}.txt"), guess=SETTLE)
         driven[port] = runner.read(f"hold_{port}.txt", columns, "frequency")
     # Full-scale hold, for what the small-signal couplings leave out
     runner.run("swing", swing_deck(levels))
@@ -572,7 +578,7 @@ def simulate(runner):
 
     leakage = {}
     for level in ("high", "low"):
-        text = runner.run(f"hold_{level}", leak_deck(levels, level), guess=True)
+        text = runner.run(f"hold_{level}", leak_deck(levels, level), guess=SETTLE)
         if abs(printed(text, "reached") - 1) > 1e-6:
             raise MeasurementError(f"hold_{level}: the walk to full scale stopped short")
         leakage[f"leak_{level}_p"] = printed(text, "leak_p")
@@ -595,7 +601,7 @@ def simulate(runner):
     r_base = printed(text, "r_base")
 
     # Noise
-    text = runner.run("noise", noise_deck(levels), guess=True)
+    text = runner.run("noise", noise_deck(levels), guess=QUICK)
     s_a = printed(text, "s_a")
 
     return {
