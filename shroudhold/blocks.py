@@ -54,6 +54,9 @@ TONE = 47e6
 SWING_HOLD = 105e-9
 SWING_SKIP = 1e-9
 SWING_WINDOW = 42.553e-9
+# Thevenin drive of A in the core's feedthrough bench
+A_OPEN_DROP = 0.42
+A_SOURCE_OHM = 150
 
 # Hold-edge transient: the clock falls at 5, 15 and 25 ns, and the last edge is measured
 EDGE_AT = 25e-9
@@ -306,21 +309,20 @@ xout vcc 0 hp hn nb voutp voutn th_outbuf
 def swing_deck(levels):
     """The core clocked into hold while both A nodes swing at full scale in antiphase.
 
-    Each A is driven through the buffer's own output resistance, from the level that puts it at
-    mid-scale under the core's load, because an ideal drive hides the core's edge currents from
-    A and leaves the strings' bias in another state than in the whole IP.
+    The core, its reference and its A drive are those of the core's own feedthrough bench: an
+    ideal drive or ideal bias sources hide the core's edge currents from A and NB and leave the
+    strings' bias in another state than in the whole IP.
     """
-    bias = BIAS_SOURCES.format(**levels)
     sources = []
     for side, sign in (("p", 1), ("n", -1)):
         swing = sign * (levels["a_high_p"] - levels["a_low_p"]) / 2
-        level = levels[f"a_mid_{side}"] + levels["r_load"] * levels["a_load_p"]
-        sources.append(f"VA{side.upper()} sa{side} 0 sin({level:.9f} {swing:.9f} "
+        sources.append(f"VA{side.upper()} sa{side} 0 sin({{vdd-{A_OPEN_DROP}}} {swing:.9f} "
                        f"{TONE:g} {SWING_HOLD - 4 / TONE:.6g})")
-        sources.append(f"RA{side.upper()} sa{side} a{side} {levels['r_load']:.6g}")
+        sources.append(f"RA{side.upper()} sa{side} a{side} {A_SOURCE_OHM}")
     drive = "\n".join(sources)
     return f"""VCC vcc 0 {{vdd}}
-{bias}xclk vcc 0 clk clkb nb pb samp hold th_clkshift
+xbias vcc 0 nb pb vcas bloop bloop th_bias
+xclk vcc 0 clk clkb nb pb samp hold th_clkshift
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
 {loads()}
@@ -338,14 +340,14 @@ RCKB srckb clkb 50
 {CONTROL_HEAD}tran 10p {SWING_HOLD + SWING_SKIP + SWING_WINDOW + 1e-9:.6g}
 let clk = v(clk)
 let adiff = v(ap) - v(an)
-let hdiff = v(hp) - v(hn)
-wrdata swing.txt clk adiff hdiff
+let odiff = v(voutp) - v(voutn)
+wrdata swing.txt clk adiff odiff
 .endc
 """
 
 
 def swing_ratio(data):
-    """Held differential H over differential A at the tone, as a complex ratio."""
+    """Held differential output over differential A at the tone, as a complex ratio."""
     time = data["time"]
     rising, falling = clock.crossings(time, data["clk"])
     if falling.size == 0:
@@ -353,7 +355,7 @@ def swing_ratio(data):
     start = falling[-1] + SWING_SKIP
     if rising.size and rising[-1] > falling[-1]:
         raise MeasurementError("swing.txt: the clock ends in track")
-    held = tone.tone_fit(time, data["hdiff"], TONE, start, start + SWING_WINDOW)
+    held = tone.tone_fit(time, data["odiff"], TONE, start, start + SWING_WINDOW)
     drive = tone.tone_fit(time, data["adiff"], TONE, start, start + SWING_WINDOW)
     inphase, quadrature = tone.residual_parts(drive, held)
     return complex(inphase, quadrature)
@@ -389,8 +391,7 @@ let b5_hold_p = v(xcore.b5p)
 let samp_hold = v(samp)
 let leak_p = i(vhp)
 let leak_n = i(vhn)
-let a_load_p = -i(vap)
-print b5_hold_p samp_hold leak_p leak_n a_load_p
+print b5_hold_p samp_hold leak_p leak_n
 {analysis}.endc
 """
 
@@ -564,7 +565,7 @@ def simulate(runner):
 
     # Hold, each port of the core driven in turn
     text = runner.run("hold_ap", hold_deck(levels, driven="vap", output="hold_ap.txt"), guess=SETTLE)
-    for name in ("b5_hold_p", "samp_hold", "a_load_p"):
+    for name in ("b5_hold_p", "samp_hold"):
         levels[name] = printed(text, name)
     columns = ("into_hp_re", "into_hp_im", "into_hn_re", "into_hn_im")
     driven = {}
@@ -574,7 +575,7 @@ def simulate(runner):
         driven[port] = runner.read(f"hold_{port}.txt", columns, "frequency")
     # Full-scale hold, for what the small-signal couplings leave out
     runner.run("swing", swing_deck(levels))
-    swing = swing_ratio(runner.read("swing.txt", ("clk", "adiff", "hdiff"), "time"))
+    swing = swing_ratio(runner.read("swing.txt", ("clk", "adiff", "odiff"), "time"))
 
     leakage = {}
     for level in ("high", "low"):
@@ -668,7 +669,7 @@ def fit(raw, corner, temperature, vdd):
         return complex(np.interp(where, grid, values.real), np.interp(where, grid, values.imag))
 
     small = at_tone((c_q5_p - c_rep_p + c_q5_n - c_rep_n) / 2)
-    c_swing = at_tone(c_hold) * raw["swing"] - small
+    c_swing = at_tone(c_hold) * raw["swing"] / at_tone(raw["g_out"]) - small
 
     # Track bandwidth
     reference = near(frequency, 100e6)

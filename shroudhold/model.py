@@ -179,7 +179,8 @@ def parse(data, where="parameters"):
 # capacitances C = Y / jw. With A driven differentially and H left free,
 #   H_ft = g_in * (((C5p - Crep_p) + (C5n - Crep_n)) / 2 + C_swing) / C_hold * g_out
 # where C_swing is the full-scale hold's residual beyond the small-signal one, taken at the tone
-# and held as a fixed capacitance over frequency.
+# from the core's block run through the output followers and held as a fixed capacitance over
+# frequency.
 
 def feedthrough_gain(p, frequency):
     residual = (p.at("c_q5_p_f", frequency) - p.at("c_rep_p_f", frequency)

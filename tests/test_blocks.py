@@ -84,7 +84,7 @@ def test_model_bench_refuses_to_run_outside_signoff(monkeypatch):
 
 
 def swing_data(ratio, ends_in_track=False):
-    """A clock that stops in hold at 105 ns, A swinging at the tone, H carrying ratio times A."""
+    """A clock that stops in hold at 105 ns, A swinging at the tone, the output carrying ratio times A."""
     time = np.linspace(0, 150e-9, 30001)
     clk = np.where(((time // 5e-9) % 2 == 0) & (time < 105e-9), 1.2, 0.0)
     if ends_in_track:
@@ -92,13 +92,13 @@ def swing_data(ratio, ends_in_track=False):
     omega = 2 * np.pi * blocks.TONE
     adiff = 0.5 * np.sin(omega * time)
     held = 0.5 * (ratio.real * np.sin(omega * time) + ratio.imag * np.cos(omega * time))
-    hdiff = 0.2 - 1e-3 * (time - 105e-9) / 40e-9 + held
-    return {"time": time, "clk": clk, "adiff": adiff, "hdiff": hdiff}
+    odiff = 0.2 - 1e-3 * (time - 105e-9) / 40e-9 + held
+    return {"time": time, "clk": clk, "adiff": adiff, "odiff": odiff}
 
 
 @pytest.mark.parametrize("ratio", [complex(30e-6, -20e-6), complex(-20e-6, 30e-6), complex(0, 5e-6)])
 def test_swing_ratio_reads_both_parts(ratio):
-    print(f"swing: H carries {ratio.real * 1e6:+.0f} and {ratio.imag * 1e6:+.0f} ppm of A")
+    print(f"swing: the output carries {ratio.real * 1e6:+.0f} and {ratio.imag * 1e6:+.0f} ppm of A")
     found = blocks.swing_ratio(swing_data(ratio))
     assert found.real == pytest.approx(ratio.real, abs=0.5e-6)
     assert found.imag == pytest.approx(ratio.imag, abs=0.5e-6)
