@@ -4,7 +4,10 @@ Design review of the plan
 The plan of shroudhold was reviewed before design work by readers who had no part in it and
 worked concrete cases by hand. A second set of cases was raised later against the same plan.
 Each fault that held is listed below with the fix taken and the bench, figure or test that
-covers it. Figures quoted elsewhere come from the benches named here.
+covers it. Figures quoted elsewhere come from the benches named here. The plan's later section
+on work beyond the specification (watchdog, drawn buffers, power-down, time-interleaved pair) was
+read the same way by one reviewer, by hand, and its findings are the rows WR-1 to WR-6. Where a
+fix belongs to a part that is not built yet, its row says so.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +151,49 @@ causes. The fixes below are in the circuit, and the figures come from the benche
      - Replicas driven from node A, five junctions a string so that their conduction at 125 C
        stays inside the droop limit
      - ``acquire.t_acq_ns``, ``droop.droop_mv`` and ``record.sfdr_db`` at every corner
+   * - WR-1
+     - A watchdog that may fire as late as 200 ns lets Q5 pass 1.5 V: slow corner, 3.1 V, -40 C,
+       clock stopped in hold with the sample at the trough of node A and a full-scale 47 MHz input
+       still running, Q5 at 1.51 V when A's crest comes at 31.9 ns (1.3 mV/ns of droop)
+     - serious
+     - The firing time is bounded by Q5's stand-off (before any npn13G2 passes 1.5 V, about 20 ns
+       with the present droop) and by a normal hold (never within 5 ns), and the ``stopped_hold``
+       bench reads from the hold edge on. Not built yet.
+     - ``stopped_hold.vce_max_v`` (pending) and the row ``watchdog_time``, not yet written
+   * - WR-2
+     - A watchdog firing within 20 ns ends the 42.6 ns hold of both feedthrough benches, and the
+       fit then reads the tracked tone near 0 dB
+     - serious
+     - A static enable port WDEN, tied to VCC in use and held low by the feedthrough benches, so
+       that the switch measured is the switch in use. Not built yet.
+     - ``feedthrough.atten_db`` and ``core_feedthrough.atten_db`` with WDEN low, once the port
+       exists
+   * - WR-3
+     - In a time-interleaved pair, one, two and three Q5 units acquire in 11.7 ns (tt), 6.8 ns (tt)
+       and 4.46 ns (fast) against 4 ns
+     - serious
+     - Each core of the pair keeps four units, and the pair claims no lower pedestal floor. The
+       pair is not built.
+     - The pair's own review
+   * - WR-4
+     - Two cores on one node A draw 2.4 mA and move A and every level under it down by 0.18 V, so
+       the output trough reaches 0.20 V at 3.1 V and -40 C, under the 0.25 V sink rule, and
+       restoring A brings typical power to about 72.5 mW
+     - serious
+     - The level table and the power budget are redone for two cores before the pair's review.
+       The pair is not built.
+     - The pair's own review
+   * - WR-5
+     - A 2 us power-down release of the whole IP takes about 510 s a corner at a 50 ps step,
+       against a CI total of about 1,680 s inside its 30-minute aim
+     - minor
+     - CI checks the release over 0.5 us and a make target records the 2 us run. Power-down is not
+       built yet.
+     - The CI time record of the power-down work
+   * - WR-6
+     - ``startup.sp`` loads the reference with 100, 30 and 50 sink units on NB, PB and VCAS, while
+       the cells hang 161 units and 150 fF on NB, 35 on PB and 56 on VCAS
+     - minor
+     - The bench takes the landed fan-out. Not done yet; start-up reads 0.19 us at worst against
+       2 us, so the row is not at risk meanwhile.
+     - ``startup.t_start_us`` at every corner

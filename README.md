@@ -10,8 +10,8 @@ shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10
          +->| th_inbuf   |----->| th_core (drawn)               |----->| th_outbuf  |--> VOUTP
   VINN --+  | degenerated|  AN  | Q5 followers, Q6/Q7 steering  |  HN  | emitter    |--> VOUTN
             | pair, 150R |----->| 1 pF cap_cmim holds           |----->| followers  |
-            +------------+      | replica strings AN->HP,       |      +------------+
-                 ^   ^          |   AP->HN (5 junctions each)   |            ^
+            +------------+      | replica strings AN->R_X->HP,  |      +------------+
+                 ^   ^          |   AP->R_X->HN, crossed straps |            ^
                  |   |          +-------------------------------+            |
                  |   |                  ^ SAMP      ^ HOLD                   |
   CLK, CLKB -----|---|-------->+----------------------+                      |
@@ -23,34 +23,34 @@ shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10
                      +-----------+
 ```
 
-Each hold node is coupled to the opposite side's node A through eight strings of five npn13G2 junctions (seven of Nx=10 and one trim string of Nx=5), each with its collector on its base. Node A carries the same signal as Q5's base in hold without its hold step, so the strings cancel Q5's base-emitter coupling without adding to the pedestal.
+Each hold node is coupled to the opposite side's node A through six strings of five npn13G2 junctions (five of Nx=10 and one trim string of Nx=3), each with its collector on its base. Node A carries the same signal as Q5's base in hold without its hold step, so the strings cancel Q5's base-emitter coupling without adding to the pedestal. The strings' tops hang from the opposite A through R_X, an rsil resistor that delays them as R_B delays Q5's base, and a crossed metal strap of about 2.6 fF from each string top onto its hold carries the fixed part of the cancellation, so that fixed wiring cancels fixed wiring and the junctions cancel the junctions. The design notes give the reasons and the attempts.
 
 ## Results
 
-The figures come from `make corners`, `make mc` and `make model` on the circuit of this commit, recorded in `doc/results/`, and from `signoff sim signoff/shroudhold.toml BENCH --corner tt,slow,fast` for the other benches. The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). The pedestal comes from 30 fixed-seed mismatch samples at each corner, all of which ran. CI's `signoff run` repeats the tt run and gives the same samples, with its table in `build/signoff/shroudhold/spec/table.md`. The core's own row comes from `signoff run signoff/th_core.toml`, which simulates the extracted core alone. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
+The figures come from runs of the circuit of this commit: feedthrough, acquisition, droop and Vce from `make corners` (`doc/results/corners.md`, whose record bench timed out while other runs loaded the machine), the pedestal from `make mc` (30 fixed-seed samples at each corner, all of which ran), the core alone from `make core`, and the record, the reference and the model's agreement from the `signoff run` of a clean clone's CI (its table is `build/signoff/shroudhold/spec/table.md`). The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). Rows marked met on figures from CI were met there. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| feedthrough, 47 MHz (dB) | at least 60 | 71.5 | 64.9 | 66.6 | extracted core | met |
-| acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.08 | 3.58 | 2.64 | extracted core | met |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.19, 1.15 | -0.21, 1.07 | -0.16, 1.16 | extracted core | missed (mean minus 3 sigma -3.65 mV at tt), open with three attempts |
-| SFDR, 10.9375 MHz (dB) | at least 60 | 66.3 | 72.0 | 63.7 | extracted core | met |
-| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.12 / 0.71 | 0.22 / 0.86 | 0.08 / 0.55 | extracted core | met |
-| npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.24 / 1.29 | 1.12 / 1.13 | extracted core | met |
-| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | extracted core | met |
-| SNDR of the record (dB) | at least 56 | 66.2 | 71.8 | 63.6 | extracted core | met (sampling_tt, sampling) |
-| reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic | met |
-| reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | schematic | met |
-| core alone, feedthrough (dB) | at least 60 | 84.8 | 65.9 | 65.6 | extracted core | met |
-| model feedthrough error (dB) | at most 3 | 0.85 | 0.46 | 0.85 | model against extracted | met |
-| stretch: feedthrough (dB) | at least 70 | 71.5 | 64.9 | 66.6 | extracted core | missed at slow and fast |
-| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 62.1 | 60.9 | 60.9 | extracted core | met |
+| feedthrough, 47 MHz (dB) | at least 60 | 89.8 | 89.4 | 95.1 | extracted core | met |
+| acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.04 | 3.51 | 2.62 | extracted core | met |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.04, 1.37 | -0.02, 1.22 | -0.06, 1.37 | extracted core | missed (mean minus 3 sigma -4.18 mV at fast), open with three attempts |
+| SFDR, 10.9375 MHz (dB) | at least 60 | 66.0 | 71.9 | 63.8 | extracted core, CI's signoff run | met |
+| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.13 / 0.57 | 0.23 / 0.65 | 0.10 / 0.51 | extracted core | met |
+| npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.25 / 1.29 | 1.12 / 1.12 | extracted core | met |
+| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | extracted core, CI's signoff run | met |
+| SNDR of the record (dB) | at least 56 | 65.9 | 71.7 | 63.6 | extracted core, CI's signoff run | met (sampling_tt, sampling) |
+| reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic, CI's signoff run | met |
+| reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | schematic, CI's signoff run | met |
+| core alone, feedthrough (dB) | at least 60 | 89.7 | 89.5 | 95.7 | extracted core | met |
+| model feedthrough error (dB) | at most 3 | 0.28 | 0.46 | 0.71 | model against extracted, CI's signoff run | met |
+| stretch: feedthrough (dB) | at least 70 | 89.8 | 89.4 | 95.1 | extracted core | met |
+| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | {NYQ} | extracted core | {NYQ_STATUS} |
 
 The project adds rows of its own:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain of the record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | met |
+| gain of the record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | met (CI's signoff run) |
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
 | Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
@@ -58,15 +58,17 @@ The project adds rows of its own:
 | rppd noise in .noise against 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | met (model) |
 
-The drawn core measures 167.5 by 265.7 um (44,501 um2). signoff's DRC finds no error, its LVS matches all 100 devices and 9 ports, and extraction adds 1358 fF of wiring capacitance. The layout script's own geometry puts every N+ area within 5.8 um of a substrate tie (the kit allows 20 um).
+The drawn core measures 145.6 by 272.1 um (39,615 um2). signoff's DRC finds no error, its LVS matches all 82 devices and 9 ports, and extraction adds 1236 fF of wiring capacitance. The straps of a replica string add at most 0.31 fF to a mid-node beyond its two cells' own metal (`make core`). The layout script's own geometry puts every N+ area within 5.8 um of a substrate tie (the kit allows 20 um).
 
 ![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
-Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.97 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The locked limits mark the pedestal out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present core the 30 samples a corner give a sigma of 1.22 to 1.37 mV, against 1.07 to 1.16 mV on the core before the replica array was redrawn. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.97 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.25 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
 
-The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.85 dB at every corner. Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
+The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.71 dB at every corner (CI's signoff run), after a full-scale block run of the core joined its small-signal couplings (design notes). Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
-The single-block runs at five crossings of the ranges (slow transistors cold at 3.5 V and hot at 3.1 V, fast transistors hot at 3.1 V, and fast or slow passives against the other transistors at 27 C and 3.3 V) met every figure, with the extracted core. `make crossings` records them in `doc/crossings.md`.
+`make tracking` compares the replica strings with one fixed cap_cmim a side, nulled at tt and 27 C on a patched copy of the schematic core. Over tt at -40, 27 and 125 C and the slow and fast corners, the strings read 77.5 to 95.1 dB (extracted core) and the fixed capacitor 64.1 to 73.3 dB. The fixed capacitor holds its null over temperature but drifts by about ±560 ppm in phase over the process corners of this kit, and it keeps about 220 ppm of quadrature. Under mismatch, 28 fixed-seed samples at tt (the last `make mc`, stopped before its slow and fast samples) read a mean of 75.5 dB and a worst of 64.5 dB, none under 60 dB.
+
+The single-block runs at five crossings of the ranges (slow transistors cold at 3.5 V and hot at 3.1 V, fast transistors hot at 3.1 V, and fast or slow passives against the other transistors at 27 C and 3.3 V) met every figure, with the extracted core before its replica array was redrawn. `make crossings` records them in `doc/crossings.md`, and it was not rerun on the present core.
 
 ## Planted faults
 
@@ -74,11 +76,11 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | fault | configuration | caught by |
 |---|---|---|
-| Q5 collectors on VCC, the textbook follower, in the cell, the drawn core and the probes | whole IP | `vce` row (1.63 to 1.74 V against 1.5 V, extracted core, from `signoff sim signoff/shroudhold.toml stress --corner tt,slow,fast` on a patched copy) |
+| Q5 collectors on VCC, the textbook follower, in the cell, the drawn core and the probes | whole IP | `vce` row (1.63 to 1.74 V against 1.5 V, extracted core, from `signoff sim signoff/shroudhold.toml stress --corner tt,slow,fast` on a patched copy of the core before the replica array was redrawn; the patch was rebuilt for the present core and is caught again in CI's `signoff run`) |
 | delta-Vbe resistor of the reference drawn at the wrong length | whole IP | `bias_flat` row |
 | input buffer's degeneration drawn at the load's width | whole IP | `model_sfdr` row, through the model's th_inbuf run |
-| replica strings tapped onto their own side's A | drawn core | LVS |
-| top tracks paired by side, with no shield between A and its own hold track | drawn core | `core_feedthrough` row (40.9 to 43.5 dB, extracted core, from `signoff sim signoff/th_core.toml core_feedthrough --corner tt,slow,fast` on a patched copy); DRC and LVS pass |
+| replica strings tapped onto their own side's A, past their top track and R_X | drawn core | LVS |
+| top tracks paired by side, with no shield between A and its own hold track | drawn core | `core_feedthrough` row (42.4 to 44.0 dB, extracted core, from the faults of `signoff run signoff/th_core.toml` in `make core`); DRC and LVS pass |
 
 ## Set-up and use
 
@@ -94,10 +96,11 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | target | what it runs |
 |---|---|
 | `make corners` | the step, the record, feedthrough, droop and stress at tt, slow and fast (`doc/results/corners.md`) |
-| `make mc` | the pedestal over 30 fixed-seed mismatch samples at each corner (`doc/results/mc.md`) |
-| `make core` | draws the core, runs its own configuration (DRC, LVS, extraction and the core-alone feedthrough) and reruns feedthrough, acquisition and droop on the extracted core (`doc/results/core.md`) |
+| `make mc` | the pedestal and, outside CI, the feedthrough over 30 fixed-seed mismatch samples at each corner (`doc/results/mc.md`) |
+| `make core` | draws the core, runs its own configuration (DRC, LVS, extraction and the core-alone feedthrough), prints each replica mid-node's capacitance from the extraction and reruns feedthrough, acquisition and droop on the extracted core (`doc/results/core.md`) |
+| `make tracking` | the whole IP's feedthrough at tt at -40, 27 and 125 C and at slow and fast, for the replica strings on the extracted core and for one fixed cap_cmim a side on a patched copy (`doc/results/tracking.md`) |
 | `make pedestal-budget` | each device group's share of the pedestal sigma at tt, printed beside the last `make mc` sigma |
-| `make model` | the model bench at each corner and the model's table (`doc/results/model.md`) |
+| `make model` | the model bench at each corner, the model's table and the whole IP's feedthrough at 5 MHz at fast (`doc/results/model.md`) |
 | `make datasheet` | the plots in `doc/plots/` from the runs of `make corners`, `make mc` and `make model`, running whichever is missing |
 | `make layout` | draws the core into `build/core/th_core.gds` and its picture |
 | `make blocks` | single-block benches at the corners |
@@ -125,13 +128,16 @@ signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS its
 |---|---|
 | `cells/` | one hand-written subcircuit per block |
 | `top/shroudhold.spice` | the top cell and its estimated wire loads `Cw_*` |
-| `benches/` | ngspice decks; `circuit.inc` holds the supply, sources and the converter's sampling network, and `harness.inc` adds the pseudo-transient operating point of the transient benches |
+| `benches/` | ngspice decks; `circuit.inc` holds the supply, sources and the converter's sampling network, and `harness.inc` adds the pseudo-transient operating point of the transient benches from `settle.inc`, long enough for the replica strings to settle |
 | `shroudhold/` | measurement code run by the benches' post scripts, the noise post (`noise.py`), the model (`model.py`), its block runs and fits (`blocks.py`) and its bench (`modelbench.py`) |
 | `layout/th_core.py` | the script that draws the switch core |
 | `tests/` | pytest tests of the measurement code, the model, the scripts and the probe generator, `tests/cases/` their inputs, `tests/faults/` the planted faults |
-| `signoff/` | the configurations of the whole IP and of the drawn core, their locked limits and the open items; `signoff/crossings/` the crossings, outside CI |
+| `signoff/` | the configurations of the whole IP and of the drawn core, their locked limits and the open items; outside CI, `signoff/crossings/` the crossings, `signoff/mismatch/` the feedthrough under mismatch and `signoff/model/` the 5 MHz feedthrough point |
 | `scripts/nodesets.py` | writes `benches/nodeset.inc` from the operating point of the `operating_point` bench |
 | `scripts/probes.py` | writes `benches/probes.inc`, a collector-emitter probe for every bipolar instance of the cells |
 | `scripts/record.py` | writes a sweep's rows into `doc/results/` |
+| `scripts/tracking.py` | runs and records `make tracking`, with the fixed-capacitor patch applied to a copy |
+| `scripts/midnodes.py` | prints each replica mid-node's capacitance from the core's extraction |
+| `scripts/progress.py` | prints one line per finished run of a long target |
 | `scripts/datasheet.py` | draws the datasheet's plots into `doc/plots/` |
 | `doc/` | the datasheet, design notes, the design review record, the recorded sweeps (`results/`) and the plots (`plots/`) |

@@ -117,11 +117,47 @@ With the unit devices, 6 of 30 samples of the pedestal run at tt stopped with "T
 
 ## Replica null on the extracted core
 
-Five strings nulled the schematic (68.0 dB at tt), but the extracted core gave only 51.8 dB with them. Each Nx=10 replica carries about 4 fF of wiring from its mid-node to VSS and about 3.1 fF across the junction, and about 1.2 fF of A to hold coupling per side stays uncancelled inside the device cells. On the extracted core seven strings gave 66.9, 71.2 and 61.7 dB at tt, slow and fast, and eight gave 62.3, 57.9 and 74.7 dB. A trim string of Nx=5 devices beside the seven gives 71.5, 64.9 and 66.6 dB. The slow corner wants less replica capacitance and the fast corner more, so no trim reaches the 70 dB stretch at every corner. Note that the extracted netlist keeps only the replicas' geometry, so their self-heating is on there. They carry no bias current, and the operating point converged at every corner and sample.
+Five strings nulled the schematic (68.0 dB at tt), but the first extracted core gave only 51.8 dB with them. With seven strings and a trim string of Nx=5 the extracted core read 71.5, 64.9 and 66.6 dB at tt, slow and fast (whole IP), and the slow corner wanted less replica capacitance while the fast one wanted more. The feedthrough post now prints the residual's in-phase and quadrature parts, and those runs read -57, -500 and +444 ppm in phase and -260, -265 and -145 ppm in quadrature.
+
+The in-phase spread has two causes. First, each replica mid-node carries about 4.1 fF to VSS in its two cells' own metal: a Magic extraction of a lone Nx=10 npn13G2 cell gives 1.88 fF from its emitter metal and 2.18 fF from its base and collector bars to the substrate, while the drawn straps add 0.3 fF at most (`scripts/midnodes.py`, printed by `make core`). Against the 23 fF of an Nx=10 junction near 0.2 V, those shunts make a string's coupling grow about 1.33 times as fast as its junctions over process (a ladder of five junctions and four shunts, worked by hand), while the kit moves every junction capacitance by about ±16 % between the wcs and bcs models. Second, about 1.4 fF more of fixed coupling reaches each hold from its own A than from the opposite A, inside the Q5 cells and their stubs. A fixed crossed coupling from the opposite side fixes both. It lets fewer junction strings carry the tracking part of Q5's coupling while fixed metal cancels fixed metal. Two knobs then set the null: the trim string's Nx sets the level at tt, and the strap's length sets the slope from slow to fast. On copies of the extracted netlist, one Nx=10 string moved the in-phase part by 1,262, 1,410 and 1,096 ppm at tt, slow and fast, and 1 fF of crossed coupling moved it by 741, 694 and 791 ppm. Both equations balance at 5.5 strings and about 3.3 fF.
+
+The quadrature part comes from B5's delay. Q5 sees its A through R_B and B5's capacitance (B5 lags A by 150 ps at tt), while the strings saw the opposite A at once. R_X from the opposite A to a top track of each side's strings delays them in the same way.
+
+The attempts on the drawn core are listed below (whole IP, `signoff sim signoff/shroudhold.toml feedthrough --corner tt,slow,fast`, extracted core, attenuation in dB with the in-phase and quadrature parts in ppm). Attempts 1 to 3 ran with the 300 ns pseudo-transient operating point of the time, and attempts 4 to 6 with the settled one described in the next note.
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 1 | five Nx=10 strings and a trim string of Nx=5, a 6 um strap from the opposite A, R_X an rppd of 1 x 5 um | 77.5 (+90, +100) | 73.5 (+44, +207) | 72.8 (+175, +148) |
+| 2 | trim Nx=3, strap 7.1 um, R_X 3 um | 83.7 (-38, -53) | 87.5 (-42, +8) | 90.7 (-7, +29) |
+| 3 | strap 7.0 um, R_X 3.2 um | 87.6 (-6, -41) | 91.5 (-11, +24) | 86.6 (+27, +38) |
+| 4 | strings settled, strap moved from the opposite A onto the string top, R_X 2.4 um | 75.8 (-162, -21) | 75.2 (-155, +77) | 75.9 (-157, -36) |
+| 5 | R_X an rsil of 0.5 x 49.6 um, strap 6.9 um | 82.9 (-67, -26) | 82.5 (-73, +19) | 86.2 (-49, +4) |
+| 6 | strap 6.7 um | 90.2 (-9, -30) | 92.3 (-19, +15) | 97.7 (+13, -1) |
+| 7 | the trim string's cells abutted, strap 6.4 um | 89.8 (-14, -29) | 89.4 (-30, +16) | 95.7 (+16, 0) |
+
+Attempt 7 is the drawn core: five Nx=10 strings and one trim string of Nx=3 a side, 2.6 fF from each string top onto its hold and 1.4 fF from the opposite A, and R_X an rsil of 0.5 by 49.6 um. With the strap on the string top, the delayed part of the replica network is less steep over process than the strings alone. An rppd R_X still left 113 ppm between the cold slow corner and the hot fast one (attempt 4). rsil rises about 65 % from -40 to 125 C, so its delay grows where the strings need more and shrinks where they need less, and attempt 5 held the quadrature within 26 ppm. Abutting the trim string's cells brought its mid-nodes' wiring from 1.16 fF to 0.31 fF. Its coupling rose with the smaller shunts and moved the in-phase part by about -90 ppm at every corner, so the strap was shortened by 0.3 um (attempt 7). The stretch row `feedthrough_70` and the design goal of 75 dB are met at every corner on the extracted core from attempt 2 on. The runs of `make corners`, `make core` and `make tracking` in `doc/results/` are of attempt 7.
+
+## Replica strings settled on leakage
+
+The strings' mid-nodes float between junctions, and their DC level is set by the junctions' own currents and the collector-substrate leakage of each cell. In the kit's models that state takes microseconds to reach, tens of microseconds at -40 C, while the benches took their operating point from a 300 ns pseudo-transient and then ran 150 ns. With the null near 30 ppm the unsettled state mattered. On the drawn core of attempt 3 above, a longer pseudo-transient moved the whole IP's feedthrough at tt from 87.6 dB to 85.6 dB (50 us) and at fast from 86.6 dB to 83.0 dB (5 us), and the first junction of a string from 0.32 V to 0.41 V. A 5 us run at slow still differed from a 20 us one by 0.08 V on that junction, and after 50 us the first junction came within 2 mV of the DC solution of the model's hold run. At 125 C the strings settle within 5 us. The step of the pseudo-transient had to come down for it to converge everywhere: 10 ns steps failed at fast and at tt at -40 C, and 2 ns steps failed at tt at 125 C ("timestep too small"). `benches/settle.inc` holds the operating point of the feedthrough benches (`feedthrough`, `feedthrough_5mhz`, `core_feedthrough` and the model's full-scale block run): 50 us in 5 ns steps, or 5 us in 1 ns steps above 100 C. The other benches keep the harness's 300 ns pseudo-transient. With the longer one they took about half as long again (pedestal samples), and it failed in the droop bench at tt at -40 C and 125 C and in the stress bench at slow at 3.5 V with 10 ns steps, while their figures do not resolve the strings' bias.
+
+The same state separated the model from the transistors. The model's hold runs find their operating point by Newton's method, which lands on the settled state, so before the benches settled the model read 83.6 dB at tt against 87.6 dB on transistors. Pinning the strings' mid-nodes of the model's hold run to the bench's levels through 1 H inductors gave 87.1 dB, which placed the whole difference in the strings' bias. An attempt to take the model's hold runs at the level reached after the hold step moved the model's in-phase part the wrong way, because the bench's window averages the droop back to the tracked level, so it was not kept.
+
+## Model feedthrough at a null near 30 ppm
+
+With the strings settled, the model's small-signal couplings read 87.2, 109.1 and 84.7 dB at tt, slow and fast against 90.2, 92.3 and 97.7 dB on transistors (attempt 6 of the replica null), so the model row failed at every corner. Runs of the whole IP at a quarter of full scale (`amp=0.0625` on copies of the feedthrough deck) read +17 and -29 ppm at tt, -3 and +4 ppm at slow and +24 and -23 ppm at fast, in phase and in quadrature. Against full scale that is a shift of about -26, -16 and -11 ppm in phase, so part of the residual comes from the junctions' capacitance changing over the 1 Vpp swing, which a small-signal model cannot see. A first full-scale block run drove both A nodes from ideal sources and read 5 dB away from the whole IP at tt. The core alone, driven through 150 ohm as in `core_feedthrough`, agreed with the whole IP within 0.2 dB at every corner, because an ideal drive hides the core's edge currents from A and leaves the strings in another state. A second block run that drove A through the buffer's measured output resistance but took NB, PB and VCAS from ideal sources still read 4.8 dB away at tt. Taking that run's held H against A still left the fast corner at 3.02 dB. The model now adds one full-scale block run, `swing`, which is the core's own feedthrough bench: the core with its reference, clock shifter and output followers, clocked into hold while both A nodes swing at full scale through 150 ohm from VCC - 0.42 V, read at the outputs. The model carries the difference between it and the small-signal couplings at the tone as a fixed capacitance `c_swing_f`. The small-signal couplings still give the shape of the curve over frequency.
+
+## Model's operating points at the fast corner
+
+With the redrawn core, Newton's method failed the model's track and hold runs at the fast corner ("Transient op failed, timestep too small", trouble in the clock shifter's SAMP diode), and it failed with the previous core and the previous clock shifter too once their levels came from the new track run. A pseudo-transient operating point cannot be used before an ac analysis (see "Small-signal runs after the pseudo-transient operating point"). Each small-signal run of the model now runs twice: a first run of the same circuit settles it with `benches/settle.inc` and prints every node, and those voltages become nodesets for the second run, whose Newton's method then converges from them at every corner. A second run that falls back to the pseudo-transient is refused.
+
+## SAMP sink headroom under mismatch
+
+In the first 30-sample feedthrough run at slow, one sample read the SAMP sink's headroom at 0.2457 V against the project's 0.25 V rule (nominal 0.3117 V), so its figure was void. SAMP's low level is VCC less the load's drop and the level diode, and the load was an rppd of 1 by 4 um, whose sheet, width and length the kit draws apart (and with a mean of one sigma, see the tool notes). Both clock shifter loads are now 2 by 8.23 um, the same 1.1 kohm with half the relative sigma, and the nominal headroom at slow reads 0.3094 V.
 
 ## Pedestal mismatch
 
-On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples.
+On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. The rise from 1.15 mV was not traced to a device group, and `make pedestal-budget` was not rerun on the new core.
 
 The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. `make pedestal-budget` perturbs one device group at a time by the kit's own mismatch sigma (tt, schematic core) and gives this budget for the present core:
 
@@ -199,8 +235,16 @@ A first version of the stress deck gave the stop time and the step once as ngspi
 
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
 
+Runs of this round that did not complete:
+
+- The last `make mc` ran the pedestal at all 90 samples, but its feedthrough run was stopped after 28 samples at tt (and the three nominal runs), so `doc/results/mc.md` and the datasheet's feedthrough distribution plot were not written by it. The tt samples are given in the datasheet.
+- In the last `make corners` the record bench timed out at all three corners (30 minutes a run) while other runs loaded the machine, so `doc/results/corners.md` lists the record's rows as not measured. The record figures in the README and the datasheet come from the CI run of `signoff run`.
+- In the last `make core`, signoff's run of th_core passed whole (DRC, LVS, extraction, the core's row and both faults), but the whole IP's droop at slow and -40 C timed out in the same loaded machine, so `doc/results/core.md` records the run as incomplete.
+- `make model` did not complete on the final model code, so `doc/results/model.md` is of the core before the replica array was redrawn, and the model's figures in the README and the datasheet come from the model bench of CI's `signoff run`.
+- `make crossings`, `make pedestal-budget` and `make datasheet` were not rerun on the present core, so `doc/crossings.md` and the plots in `doc/plots/` other than `tracking.png` are of the core before the replica array was redrawn.
+
 - The on-device base-collector forward voltage reaches 0.31 V at tt and 3.5 V and 0.32 V at slow and 3.5 V (the plan allows 0.3 V, 0.4 V at -40 C).
-- The replica mid-nodes take their DC level from junction leakage and the 1 Tohm shunt, and at the slow corner one junction of a string reaches 0.66 V in track, which leaves about 0.3 V to conduction against the plan's 0.45 V.
+- The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
 - At twice full scale the off switch junctions come 16 mV forward at the fast corner (stress bench, over-range figures). An input clamp is a known later addition.
