@@ -44,7 +44,7 @@ The figures come from runs of the circuit of this commit: feedthrough, acquisiti
 | core alone, feedthrough (dB) | at least 60 | 89.7 | 89.5 | 95.7 | extracted core | met |
 | model feedthrough error (dB) | at most 3 | 0.28 | 0.46 | 0.71 | model against extracted, CI's signoff run | met |
 | stretch: feedthrough (dB) | at least 70 | 89.8 | 89.4 | 95.1 | extracted core | met |
-| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | {NYQ} | extracted core | {NYQ_STATUS} |
+| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 61.9 | 60.9 | 60.9 | extracted core, CI's signoff run | met |
 
 The project adds rows of its own:
 
@@ -53,8 +53,8 @@ The project adds rows of its own:
 | gain of the record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | met (CI's signoff run) |
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
-| Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.70 | missed after three attempts, the clock must not rest in hold |
+| Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met (CI's signoff run) |
+| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.71 | missed after three attempts, the clock must not rest in hold (CI's signoff run) |
 | rppd noise in .noise against 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | met (model) |
 

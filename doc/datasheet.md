@@ -79,7 +79,7 @@ Each figure is labelled by its source: "extracted" means the whole IP with th_co
 | core alone, feedthrough at 47 MHz (dB) | at least 60 | 89.7 | 89.5 | 95.7 | 89.5 at slow | extracted core alone, signoff run of th_core in make core | met |
 | model against transistors, feedthrough (dB) | at most 3 | 0.28 | 0.46 | 0.71 | 0.71 at fast | model and extracted, signoff run in CI | met |
 | stretch: feedthrough at 47 MHz (dB) | at least 70 | 89.8 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
-| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 62.1 | 60.9 | 60.9 | 60.9 | extracted, signoff run | met |
+| stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 61.9 | 60.9 | 60.9 | 60.9 | extracted, signoff run in CI | met |
 
 The project adds rows of its own:
 
@@ -89,7 +89,7 @@ The project adds rows of its own:
 | reference current times rppd, spread from -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | schematic, signoff run | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | extracted, make corners | met |
 | Vce after the clock driver stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | extracted, signoff run | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.70 | extracted, signoff run | missed |
+| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.71 | extracted, signoff run in CI | missed |
 | rppd noise in .noise against 4kTR (ratio) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic, signoff run | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | model, make model | met |
 
