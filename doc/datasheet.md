@@ -110,7 +110,7 @@ The figures come from `signoff sim signoff/shroudhold.toml noise`. At the fast c
 
 ## Long records from the model
 
-A 64-sample record is as long as CI can simulate on transistors. The model takes the buffer's static transfer, the track bandwidth, the feedthrough and the sampled noise from block runs at each corner and computes records of 4096 samples. Its cycle counts are odd, so 10.96 and 48.41 MHz stand in for the transistor records' 10.9375 and 48.4375 MHz. SNDR includes the sampled noise of the `.noise` estimate above.
+A 64-sample record is as long as CI can simulate on transistors. The model takes the buffer's static transfer, the track bandwidth, the feedthrough and the sampled noise from block runs at each corner and computes records of 4096 samples. Its cycle counts are odd, so 10.96 and 48.41 MHz stand in for the transistor records' 10.9375 and 48.4375 MHz. SNDR includes the sampled noise of the `.noise` estimate above. The table below is from `make model` on the core before the replica array was redrawn, which changed neither the buffer nor the output stage that set these figures.
 
 | input (MHz) | SFDR tt (dB) | SNDR tt (dB) | SFDR slow (dB) | SNDR slow (dB) | SFDR fast (dB) | SNDR fast (dB) |
 |---|---|---|---|---|---|---|
