@@ -235,6 +235,8 @@ A first version of the stress deck gave the stop time and the step once as ngspi
 
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
 
+signoff reads each entry of the pedestal row's `out_of_reach` list in the locked limits as the name of a file holding an attempt's record, while the locked file gives each attempt as a sentence. CI's `signoff run` therefore reports an error on the pedestal row ("there is no file Attempt 1: ..."), which stays open under its pending row. The locked file is not the project's to change, and the attempts are recorded in the pedestal notes above.
+
 Runs of this round that did not complete:
 
 - The last `make mc` ran the pedestal at all 90 samples, but its feedthrough run was stopped after 28 samples at tt (and the three nominal runs), so `doc/results/mc.md` and the datasheet's feedthrough distribution plot were not written by it. The tt samples are given in the datasheet.
