@@ -145,7 +145,7 @@ The same state separated the model from the transistors. The model's hold runs f
 
 ## Model feedthrough at a null near 30 ppm
 
-With the strings settled, the model's small-signal couplings read 87.2, 109.1 and 84.7 dB at tt, slow and fast against 90.2, 92.3 and 97.7 dB on transistors (attempt 6 of the replica null), so the model row failed at every corner. Runs of the whole IP at a quarter of full scale (`amp=0.0625` on copies of the feedthrough deck) read +17 and -29 ppm at tt, -3 and +4 ppm at slow and +24 and -23 ppm at fast, in phase and in quadrature. Against full scale that is a shift of about -26, -16 and -11 ppm in phase, so part of the residual comes from the junctions' capacitance changing over the 1 Vpp swing, which a small-signal model cannot see. A first full-scale block run drove both A nodes from ideal sources and read 5 dB away from the whole IP at tt. The core alone, driven through 150 ohm as in `core_feedthrough`, agreed with the whole IP within 0.2 dB at every corner, because an ideal drive hides the core's edge currents from A and leaves the strings in another state. A second block run that drove A through the buffer's measured output resistance but took NB, PB and VCAS from ideal sources still read 4.8 dB away at tt. Taking that run's held H against A still left the fast corner at 3.02 dB. The model now adds one full-scale block run, `swing`, which is the core's own feedthrough bench: the core with its reference, clock shifter and output followers, clocked into hold while both A nodes swing at full scale through 150 ohm from VCC - 0.42 V, read at the outputs. The model carries the difference between it and the small-signal couplings at the tone as a fixed capacitance `c_swing_f`. The small-signal couplings still give the shape of the curve over frequency.
+With the strings settled, the model's small-signal couplings read 87.2, 109.1 and 84.7 dB at tt, slow and fast against 90.2, 92.3 and 97.7 dB on transistors (attempt 6 of the replica null), so the model row failed at every corner. Runs of the whole IP at a quarter of full scale (`amp=0.0625` on copies of the feedthrough deck) read +17 and -29 ppm at tt, -3 and +4 ppm at slow and +24 and -23 ppm at fast, in phase and in quadrature. Against full scale that is a shift of about -26, -16 and -11 ppm in phase, so part of the residual comes from the junctions' capacitance changing over the 1 Vpp swing, which a small-signal model cannot see. A first full-scale block run drove both A nodes from ideal sources and read 5 dB away from the whole IP at tt. The core alone, driven through 150 ohm as in `core_feedthrough`, agreed with the whole IP within 0.2 dB at every corner, because an ideal drive hides the core's edge currents from A and leaves the strings in another state. A second block run that drove A through the buffer's measured output resistance but took NB, PB and VCAS from ideal sources still read 4.8 dB away at tt. Taking that run's held H against A still left the fast corner at 3.02 dB. The model now adds one full-scale block run, `swing`, which is the core's own feedthrough bench: the core with its reference, clock shifter and output followers, clocked into hold while both A nodes swing at full scale through 150 ohm from VCC - 0.42 V, read at the outputs. The model carries the difference between it and the small-signal couplings at the tone as a fixed capacitance `c_swing_f`. The small-signal couplings still give the shape of the curve over frequency. In CI's `signoff run` of the final core the model then agreed with the transistors within 0.28, 0.46 and 0.71 dB at tt, slow and fast.
 
 ## Model's operating points at the fast corner
 
