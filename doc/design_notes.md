@@ -137,6 +137,10 @@ The attempts on the drawn core are listed below (whole IP, `signoff sim signoff/
 
 Attempt 7 is the drawn core: five Nx=10 strings and one trim string of Nx=3 a side, 2.6 fF from each string top onto its hold and 1.4 fF from the opposite A, and R_X an rsil of 0.5 by 49.6 um. With the strap on the string top, the delayed part of the replica network is less steep over process than the strings alone. An rppd R_X still left 113 ppm between the cold slow corner and the hot fast one (attempt 4). rsil rises about 65 % from -40 to 125 C, so its delay grows where the strings need more and shrinks where they need less, and attempt 5 held the quadrature within 26 ppm. Abutting the trim string's cells brought its mid-nodes' wiring from 1.16 fF to 0.31 fF. Its coupling rose with the smaller shunts and moved the in-phase part by about -90 ppm at every corner, so the strap was shortened by 0.3 um (attempt 7). The stretch row `feedthrough_70` and the design goal of 75 dB are met at every corner on the extracted core from attempt 2 on. The runs of `make corners`, `make core` and `make tracking` in `doc/results/` are of attempt 7.
 
+## R_X's tap shorted A to VSS
+
+With R_X shortened to 3 um, the Metal2 riser that taps the opposite A moved with R_X's far end onto the grounded Metal2 line between the row's dummy and its last Q5 unit, and signoff's LVS reported AP and AN shorted to the substrate. The tap now stands at a fixed place clear of that line, and a Metal1 strap reaches from it to R_X's end, whatever R_X's length.
+
 ## Replica strings settled on leakage
 
 The strings' mid-nodes float between junctions, and their DC level is set by the junctions' own currents and the collector-substrate leakage of each cell. In the kit's models that state takes microseconds to reach, tens of microseconds at -40 C, while the benches took their operating point from a 300 ns pseudo-transient and then ran 150 ns. With the null near 30 ppm the unsettled state mattered. On the drawn core of attempt 3 above, a longer pseudo-transient moved the whole IP's feedthrough at tt from 87.6 dB to 85.6 dB (50 us) and at fast from 86.6 dB to 83.0 dB (5 us), and the first junction of a string from 0.32 V to 0.41 V. A 5 us run at slow still differed from a 20 us one by 0.08 V on that junction, and after 50 us the first junction came within 2 mV of the DC solution of the model's hold run. At 125 C the strings settle within 5 us. The step of the pseudo-transient had to come down for it to converge everywhere: 10 ns steps failed at fast and at tt at -40 C, and 2 ns steps failed at tt at 125 C ("timestep too small"). `benches/settle.inc` holds the operating point of the feedthrough benches (`feedthrough`, `feedthrough_5mhz`, `core_feedthrough` and the model's full-scale block run): 50 us in 5 ns steps, or 5 us in 1 ns steps above 100 C. The other benches keep the harness's 300 ns pseudo-transient. With the longer one they took about half as long again (pedestal samples), and it failed in the droop bench at tt at -40 C and 125 C and in the stress bench at slow at 3.5 V with 10 ns steps, while their figures do not resolve the strings' bias.
