@@ -23,24 +23,16 @@ RLN voutn ln 150
 CLN ln 0 0.5p
 CRN voutn 0 50f
 
-* input buffer outputs as their Thevenin equivalent
-* The 150 ohm loads of th_inbuf carry 2.8 mA of cascode current beside the core's 1.2 mA, so the
-* open-circuit level is VCC - 0.42 V and node A settles 0.6 V under VCC, as in the whole IP.
+* input buffer outputs as their Thevenin equivalent, 1 Vpp differential at 47 MHz
 .param fin=47e6 amp=0.25 thold=105n
-VAP srcp 0 sin({vdd-0.42} {amp} {fin} {thold-4/fin})
-VAN srcn 0 sin({vdd-0.42} {-amp} {fin} {thold-4/fin})
-RAP srcp ap 150
-RAN srcn an 150
+.include a_drive.inc
 Cw_ap ap 0 25f
 Cw_an an 0 25f
 
 * eleven clock periods from track, then held from 105 ns
 RCK srck clk 50
 RCKB srckb clkb 50
-VCK srck ck2 pulse({vclk} 0 5n 50p 50p 4.95n 10n 11)
-VCK2 ck2 0 pwl(0 0 110n 0 110.05n {-vclk})
-VCKB srckb ckb2 pulse(0 {vclk} 5n 50p 50p 4.95n 10n 11)
-VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {vclk})
+.include hold_clock.inc
 
 * operating point by a supply ramp, as in the whole IP
 .include settle.inc

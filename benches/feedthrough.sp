@@ -11,12 +11,7 @@
 VSP srcp 0 sin({vcm} {amp} {fin} {thold-4/fin})
 VSN srcn 0 sin({vcm} {-amp} {fin} {thold-4/fin})
 
-* eleven clock periods from track, then held from 105 ns
-* The pulse source rests in track, so a ramp in series cancels its last rising edge.
-VCK srck ck2 pulse({vclk} 0 5n 50p 50p 4.95n 10n 11)
-VCK2 ck2 0 pwl(0 0 110n 0 110.05n {-vclk})
-VCKB srckb ckb2 pulse(0 {vclk} 5n 50p 50p 4.95n 10n 11)
-VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {vclk})
+.include hold_clock.inc
 
 .control
 set wr_singlescale

@@ -13,12 +13,8 @@
 VSP srcp 0 sin({vcm} {amp} {fin} {thold-0.5/fin})
 VSN srcn 0 sin({vcm} {-amp} {fin} {thold-0.5/fin})
 
-* run eleven clock periods from track, then hold from 105 ns
-* The pulse source rests in track, so a ramp in series cancels its last rising edge.
-VCK srck ck2 pulse({vclk} 0 5n 50p 50p 4.95n 10n 11)
-VCK2 ck2 0 pwl(0 0 110n 0 110.05n {-vclk})
-VCKB srckb ckb2 pulse(0 {vclk} 5n 50p 50p 4.95n 10n 11)
-VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {vclk})
+* eleven clock periods from track, then held from 105 ns
+.include hold_clock.inc
 
 * hold for a whole tone period after the 1 ns skip of the post
 .control

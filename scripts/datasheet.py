@@ -172,12 +172,17 @@ def read_table(path, columns, min_rows=2):
     return {name: table[:, index] for index, name in enumerate(columns)}
 
 
-def read_limits(path):
-    path = Path(path)
+def read_toml(path):
+    """Contents of a TOML file, or a MeasurementError that names it."""
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+
+def read_limits(path):
+    path = Path(path)
+    data = read_toml(path)
     rows = {row.get("name"): row for row in data.get("spec", [])}
     wanted = {
         "feedthrough": ("min",),
@@ -386,10 +391,7 @@ def feedthrough_spread(samples, limit, mark=FEEDTHROUGH_MARK_DB):
 def mismatch_row(path):
     """Lower limit and sample count of the configuration's mismatch row on feedthrough.atten_db."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    data = read_toml(path)
     rows = [row for row in data.get("spec", []) if row.get("figure") == "feedthrough.atten_db" and "samples" in row]
     if len(rows) != 1:
         raise MeasurementError(f"{path}: {len(rows)} rows on feedthrough.atten_db with samples, one expected")
@@ -481,10 +483,7 @@ class TonePoint:
 def bench_tone(path, bench):
     """Tone frequency that the configuration's feedthrough post fits for one bench."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    data = read_toml(path)
     found = [entry for entry in data.get("bench", []) if entry.get("name") == bench]
     if len(found) != 1:
         raise MeasurementError(f"{path}: {len(found)} benches named {bench}, one expected")

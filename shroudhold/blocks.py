@@ -10,6 +10,7 @@ import numpy as np
 
 from . import clock, tone, waveform
 from .errors import MeasurementError
+from .post import FEEDTHROUGH_SKIP, FEEDTHROUGH_TONE, FEEDTHROUGH_WINDOW
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,15 +49,10 @@ JUNCTION_FREQUENCY = 10e6
 # so the depletion capacitance is held at its value here up to the track level.
 DEPLETION_LIMIT = 0.55
 
-# Full-scale hold: A swings at the tone through eleven clock periods and a 42.6 ns hold, as in
-# the feedthrough bench, and the tone is fitted from 1 ns after the last falling clock crossing
-TONE = 47e6
+# Full-scale hold: A swings at the tone through eleven clock periods and a 42.6 ns hold, with the
+# clock and A drive of the core's feedthrough bench, and the tone is fitted in the window of the
+# feedthrough post
 SWING_HOLD = 105e-9
-SWING_SKIP = 1e-9
-SWING_WINDOW = 42.553e-9
-# Thevenin drive of A in the core's feedthrough bench
-A_OPEN_DROP = 0.42
-A_SOURCE_OHM = 150
 
 # Hold-edge transient: the clock falls at 5, 15 and 25 ns, and the last edge is measured
 EDGE_AT = 25e-9
@@ -313,31 +309,23 @@ def swing_deck(levels):
     ideal drive or ideal bias sources hide the core's edge currents from A and NB and leave the
     strings' bias in another state than in the whole IP.
     """
-    sources = []
-    for side, sign in (("p", 1), ("n", -1)):
-        swing = sign * (levels["a_high_p"] - levels["a_low_p"]) / 2
-        sources.append(f"VA{side.upper()} sa{side} 0 sin({{vdd-{A_OPEN_DROP}}} {swing:.9f} "
-                       f"{TONE:g} {SWING_HOLD - 4 / TONE:.6g})")
-        sources.append(f"RA{side.upper()} sa{side} a{side} {A_SOURCE_OHM}")
-    drive = "\n".join(sources)
+    swing = (levels["a_high_p"] - levels["a_low_p"]) / 2
     return f"""VCC vcc 0 {{vdd}}
 xbias vcc 0 nb pb vcas bloop bloop th_bias
 xclk vcc 0 clk clkb nb pb samp hold th_clkshift
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
 {loads()}
-{drive}
+.param fin={FEEDTHROUGH_TONE:g} amp={swing:.9f} thold={SWING_HOLD:g}
+.include {ROOT / 'benches' / 'a_drive.inc'}
 
 * eleven clock periods from track, then held, as in the feedthrough bench
-VCK srck ck2 pulse({{vclk}} 0 5n 50p 50p 4.95n 10n 11)
-VCK2 ck2 0 pwl(0 0 110n 0 110.05n {{-vclk}})
-VCKB srckb ckb2 pulse(0 {{vclk}} 5n 50p 50p 4.95n 10n 11)
-VCKB2 ckb2 0 pwl(0 0 110n 0 110.05n {{vclk}})
 RCK srck clk 50
 RCKB srckb clkb 50
+.include {ROOT / 'benches' / 'hold_clock.inc'}
 
 {SETTLE}
-{CONTROL_HEAD}tran 10p {SWING_HOLD + SWING_SKIP + SWING_WINDOW + 1e-9:.6g}
+{CONTROL_HEAD}tran 10p {SWING_HOLD + FEEDTHROUGH_SKIP + FEEDTHROUGH_WINDOW + 1e-9:.6g}
 let clk = v(clk)
 let adiff = v(ap) - v(an)
 let odiff = v(voutp) - v(voutn)
@@ -352,11 +340,11 @@ def swing_ratio(data):
     rising, falling = clock.crossings(time, data["clk"])
     if falling.size == 0:
         raise MeasurementError("swing.txt: the clock never falls")
-    start = falling[-1] + SWING_SKIP
+    start = falling[-1] + FEEDTHROUGH_SKIP
     if rising.size and rising[-1] > falling[-1]:
         raise MeasurementError("swing.txt: the clock ends in track")
-    held = tone.tone_fit(time, data["odiff"], TONE, start, start + SWING_WINDOW)
-    drive = tone.tone_fit(time, data["adiff"], TONE, start, start + SWING_WINDOW)
+    held = tone.tone_fit(time, data["odiff"], FEEDTHROUGH_TONE, start, start + FEEDTHROUGH_WINDOW)
+    drive = tone.tone_fit(time, data["adiff"], FEEDTHROUGH_TONE, start, start + FEEDTHROUGH_WINDOW)
     inphase, quadrature = tone.residual_parts(drive, held)
     return complex(inphase, quadrature)
 
@@ -665,7 +653,7 @@ def fit(raw, corner, temperature, vdd):
     # The junctions' capacitance changes over the 1 Vpp swing, and with a null near 30 ppm of
     # Q5's coupling that shift is as large as the residual itself.
     def at_tone(values):
-        where, grid = np.log(TONE), np.log(frequency)
+        where, grid = np.log(FEEDTHROUGH_TONE), np.log(frequency)
         return complex(np.interp(where, grid, values.real), np.interp(where, grid, values.imag))
 
     small = at_tone((c_q5_p - c_rep_p + c_q5_n - c_rep_n) / 2)

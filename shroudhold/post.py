@@ -48,6 +48,12 @@ DROOP_POINTS = 200
 TRACKED_WINDOW = (-1.0e-9, -0.1e-9)
 HELD_WINDOW = (1.0e-9, 2.0e-9)
 
+# Feedthrough: the tone, and the window fitted from 1 ns after the last falling clock crossing
+# (two periods of the tone inside the 42.6 ns hold)
+FEEDTHROUGH_TONE = 47e6
+FEEDTHROUGH_SKIP = 1e-9
+FEEDTHROUGH_WINDOW = 42.553e-9
+
 # Stress
 STRESS_GROUPS = (
     ("vce_max_v", "vce_", "max"),
@@ -445,9 +451,9 @@ def parser():
 
     sub = command("feedthrough", feedthrough, "hold-mode feedthrough attenuation")
     sub.add_argument("--bench", default="feedthrough", help="file to read, without .txt")
-    sub.add_argument("--f", type=float, default=47e6, help="tone frequency (Hz)")
-    sub.add_argument("--skip", type=float, default=1e-9, help="window start after the last falling crossing (s)")
-    sub.add_argument("--window", type=float, default=42.553e-9, help="window length (s)")
+    sub.add_argument("--f", type=float, default=FEEDTHROUGH_TONE, help="tone frequency (Hz)")
+    sub.add_argument("--skip", type=float, default=FEEDTHROUGH_SKIP, help="window start after the last falling crossing (s)")
+    sub.add_argument("--window", type=float, default=FEEDTHROUGH_WINDOW, help="window length (s)")
 
     sub = command("acquire", acquire, "acquisition time of both full-scale steps")
     sub.add_argument("--tol", type=float, default=0.5e-3, help="settling band (V)")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from shroudhold import MeasurementError, blocks, modelbench
+from shroudhold import MeasurementError, blocks, modelbench, post
 
 
 def test_printed_takes_the_last_value():
@@ -89,7 +89,7 @@ def swing_data(ratio, ends_in_track=False):
     clk = np.where(((time // 5e-9) % 2 == 0) & (time < 105e-9), 1.2, 0.0)
     if ends_in_track:
         clk = np.where(time > 140e-9, 1.2, clk)
-    omega = 2 * np.pi * blocks.TONE
+    omega = 2 * np.pi * post.FEEDTHROUGH_TONE
     adiff = 0.5 * np.sin(omega * time)
     held = 0.5 * (ratio.real * np.sin(omega * time) + ratio.imag * np.cos(omega * time))
     odiff = 0.2 - 1e-3 * (time - 105e-9) / 40e-9 + held
