@@ -28,8 +28,8 @@ A figure that is missing reads "not run", and a figure outside its limit is mark
 
 | figure | limit | unit | slow_high | fast_low | slow_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|---|
-| acquire.t_acq_ns | at most 4 | ns | 3.517 | 2.686 | 3.753 | 2.698 | 3.506 |
-| core_feedthrough.atten_db | at least 60 | dB | 62.65 | 64.54 | 63.75 | 63.24 | 66.36 |
+| acquire.t_acq_ns | at most 4 | ns | 3.456 | 2.654 | 3.705 | 2.652 | 3.461 |
+| core_feedthrough.atten_db | at least 60 | dB | 73.34 | 83.57 | 71.02 | 76.34 | 75.69 |
 | bias.ir_spread_pct | at most 10 | % | 0.283 | 0.315 | 0.5645 | 0.6707 | 0.7381 |
 | bias_loop.margin_db | at least 6 | dB | 9.54 | 8.712 | 8.706 | 8.966 | 9.376 |
 | startup.t_start_us | at most 2 | us | 0.088 | 0.08467 | 0.1942 | 0.05912 | 0.09424 |

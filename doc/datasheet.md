@@ -18,7 +18,7 @@ The input buffer presents the bases of its input pair, and you can drive it from
 
 ## Using the track-and-hold
 
-The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge (3.51 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.19 to 0.31 ns. The reference starts by itself within 0.1 us after the supply is up.
+The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge (3.51 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.18 to 0.29 ns (`make corners`). The reference starts by itself within 0.1 us after the supply is up.
 
 You must not stop the clock with CLK low and CLKB high. A held value cannot be kept indefinitely, and once the hold node has drooped the switch device Q5 stands off up to 1.97 V, above the 1.5 V rating of npn13G2. A clock driver that stops with both inputs low is safe, because the clock shifter then selects track. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
 
@@ -44,7 +44,17 @@ The strings stay between 77.5 dB (tt, 125 C) and 95.1 dB (fast), with their in-p
 
 ![feedthrough over temperature and process, strings and fixed capacitor](plots/tracking.png)
 
-Under mismatch the in-phase part moves with the area draws of the Q5 units and the replica junctions. In the stopped `make mc` run, 28 of the 30 fixed-seed samples at tt ran their feedthrough bench (extracted core) before the run was stopped: mean 75.5 dB, sigma 6.1 dB, worst 64.5 dB, no sample under 60 dB and one under 65 dB, with an in-phase part of 58 ± 252 ppm and a quadrature part of -48 ± 28 ppm. The slow and fast samples of that run did not run, so the distribution of those corners is not given here. On the core before the replica array was redrawn, the same bench read a worst of 63.5, 58.9 and 60.8 dB at tt, slow and fast.
+Under mismatch the in-phase part moves with the area draws of the Q5 units and the replica junctions, while the quadrature part stays small. `make mc` runs the whole IP's feedthrough bench over the same 30 fixed-seed samples as the pedestal at each corner (extracted core, `doc/results/mc.md`). Every sample gave a figure.
+
+| corner | mean (dB) | sigma (dB) | worst (dB) | under 60 dB | under 65 dB | in-phase, mean ± sigma (ppm) | quadrature, mean ± sigma (ppm) |
+|---|---|---|---|---|---|---|---|
+| tt | 75.1 | 6.0 | 64.5 | 0 | 1 | +74 ± 251 | -51 ± 32 |
+| slow | 75.6 | 7.6 | 64.1 | 0 | 1 | +76 ± 274 | -1 ± 24 |
+| fast | 76.0 | 6.0 | 65.0 | 0 | 1 | +93 ± 224 | -18 ± 35 |
+
+No sample lies under 60 dB at any corner, and the worst at each corner is the same draw (sample 22). On the core before the replica array was redrawn, the same bench read a worst of 63.5, 58.9 and 60.8 dB at tt, slow and fast.
+
+![feedthrough over 30 mismatch samples a corner, extracted core](plots/feedthrough_mc.png)
 
 A hold much longer than a clock period behaves differently. The replica strings conduct a little at 125 C, which is a small conductance from the opposite node A into each hold, so in a continuous hold the held output follows the integral of the input and the feedthrough falls at low frequency. The model's curve in the feedthrough plot shows that fall at the fast corner, and the whole IP's feedthrough bench run at 5 MHz with a 200 ns hold at the fast corner (`make model`, extracted core) reads 58.6 dB, almost all of it in quadrature (+1,174 ppm against +40 ppm in phase). That rate moves the held output by at most 0.18 mV for each volt of input change over a 5 ns hold, inside the 1 mV droop limit, and the 200 ns of droop behind the 5 MHz figure raises the strings' conduction above its value at the start of a hold. A normal 5 ns hold at 100 MS/s is therefore not affected.
 
@@ -69,15 +79,15 @@ Each figure is labelled by its source: "extracted" means the whole IP with th_co
 | feedthrough at 47 MHz (dB) | at least 60 | 89.8 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
 | acquisition, 1 V step to 0.5 mV (ns) | at most 4 | 3.04 | 3.51 | 2.62 | 3.51 at slow | extracted, make corners | met |
 | pedestal, mean ± 3 sigma (mV) | within ±2 | -0.04 ± 4.10 | -0.02 ± 3.65 | -0.06 ± 4.12 | -4.18 at fast | extracted, make mc (30 samples a corner) | missed |
-| SFDR, 10.9375 MHz, 64 samples (dB) | at least 60 | 66.0 | 71.9 | 63.8 | 63.8 at fast | extracted, signoff run in CI | met |
+| SFDR, 10.9375 MHz, 64 samples (dB) | at least 60 | 66.0 | 71.9 | 63.8 | 63.8 at fast | extracted, make corners | met |
 | droop over 5 ns, -40 C / 125 C (mV) | at most 1 | 0.13 / 0.57 | 0.23 / 0.65 | 0.10 / 0.51 | 0.65 at slow, 125 C | extracted, make corners | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.25 / 1.29 | 1.12 / 1.12 | 1.29 at slow, 3.5 V | extracted, make corners | met |
-| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | 55.4 at tt | extracted, signoff run in CI | met |
-| SNDR, 10.9375 MHz, 64 samples (dB) | at least 56 | 65.9 | 71.7 | 63.6 | 63.6 at fast | extracted, signoff run in CI | met |
+| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | 55.4 at tt | extracted, make corners | met |
+| SNDR, 10.9375 MHz, 64 samples (dB) | at least 56 | 65.9 | 71.7 | 63.6 | 63.6 at fast | extracted, make corners | met |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | 8.84 at fast | schematic, signoff run | met |
 | reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | 0.090 at fast | schematic, signoff run | met |
 | core alone, feedthrough at 47 MHz (dB) | at least 60 | 89.7 | 89.5 | 95.7 | 89.5 at slow | extracted core alone, signoff run of th_core in make core | met |
-| model against transistors, feedthrough (dB) | at most 3 | 0.28 | 0.46 | 0.71 | 0.71 at fast | model and extracted, signoff run in CI | met |
+| model against transistors, feedthrough (dB) | at most 3 | 0.28 | 0.46 | 0.71 | 0.71 at fast | model and extracted, make model | met |
 | stretch: feedthrough at 47 MHz (dB) | at least 70 | 89.8 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
 | stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 61.9 | 60.9 | 60.9 | 60.9 | extracted, signoff run in CI | met |
 
@@ -85,7 +95,7 @@ The project adds rows of its own:
 
 | row | limit | tt | slow | fast | source, run | status |
 |---|---|---|---|---|---|---|
-| gain of the held record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | extracted, signoff run in CI | met |
+| gain of the held record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | extracted, make corners | met |
 | reference current times rppd, spread from -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | schematic, signoff run | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | extracted, make corners | met |
 | Vce after the clock driver stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | extracted, signoff run | met |
@@ -110,17 +120,17 @@ The figures come from `signoff sim signoff/shroudhold.toml noise`. At the fast c
 
 ## Long records from the model
 
-A 64-sample record is as long as CI can simulate on transistors. The model takes the buffer's static transfer, the track bandwidth, the feedthrough and the sampled noise from block runs at each corner and computes records of 4096 samples. Its cycle counts are odd, so 10.96 and 48.41 MHz stand in for the transistor records' 10.9375 and 48.4375 MHz. SNDR includes the sampled noise of the `.noise` estimate above. The table below is from `make model` on the core before the replica array was redrawn, which changed neither the buffer nor the output stage that set these figures.
+A 64-sample record is as long as CI can simulate on transistors. The model takes the buffer's static transfer, the track bandwidth, the feedthrough and the sampled noise from block runs at each corner and computes records of 4096 samples. Its cycle counts are odd, so 10.96 and 48.41 MHz stand in for the transistor records' 10.9375 and 48.4375 MHz. SNDR includes the sampled noise of the `.noise` estimate above. The table below is from `make model`.
 
 | input (MHz) | SFDR tt (dB) | SNDR tt (dB) | SFDR slow (dB) | SNDR slow (dB) | SFDR fast (dB) | SNDR fast (dB) |
 |---|---|---|---|---|---|---|
-| 1.54 | 71.8 | 61.6 | 70.9 | 62.6 | 67.5 | 59.8 |
-| 10.96 | 70.9 | 61.5 | 70.2 | 62.5 | 66.8 | 59.7 |
-| 24.44 | 70.9 | 61.5 | 70.2 | 62.5 | 66.8 | 59.7 |
-| 36.65 | 71.1 | 61.5 | 70.4 | 62.5 | 67.0 | 59.7 |
-| 48.41 | 71.5 | 61.5 | 70.8 | 62.6 | 67.3 | 59.8 |
+| 1.54 | 71.8 | 61.5 | 70.9 | 62.5 | 67.6 | 59.7 |
+| 10.96 | 70.8 | 61.4 | 70.1 | 62.4 | 66.9 | 59.6 |
+| 24.44 | 70.9 | 61.4 | 70.2 | 62.4 | 66.9 | 59.6 |
+| 36.65 | 71.1 | 61.4 | 70.4 | 62.4 | 67.1 | 59.6 |
+| 48.41 | 71.5 | 61.4 | 70.7 | 62.5 | 67.4 | 59.7 |
 
-The model's feedthrough against the transistors at 47 MHz (the model bench of CI's `signoff run`, extracted core):
+The model's feedthrough against the transistors at 47 MHz (the model bench of `make model`, extracted core):
 
 | corner | model (dB) | transistors, extracted (dB) | difference (dB) |
 |---|---|---|---|
@@ -128,9 +138,9 @@ The model's feedthrough against the transistors at 47 MHz (the model bench of CI
 | slow | 88.96 | 89.42 | 0.46 |
 | fast | 95.76 | 95.05 | 0.71 |
 
-The model also predicts a pedestal sigma of 0.84, 0.84 and 1.08 mV at tt, slow and fast from the junction charge of the Q5 and Q7 units alone, against 1.07 to 1.16 mV over the mismatch samples, and a droop of 0.23 to 0.31 mV at the corner's own temperature.
+The model also predicts a pedestal sigma of 0.86, 0.87 and 1.11 mV at tt, slow and fast from the junction charge of the Q5 and Q7 units alone, against 1.22 to 1.37 mV over the mismatch samples, and a droop of 0.24 to 0.28 mV at the corner's own temperature.
 
-The plots in this section and under the transistor waveforms were drawn by `make datasheet` on the core before its replica array was redrawn and have not been redrawn since. The figures in the tables come from the runs they name.
+The plots in this section and under the transistor waveforms are drawn by `make datasheet` from the runs of `make corners`, `make mc` and `make model` named above.
 
 ![feedthrough against frequency, model with transistor points](plots/feedthrough.png)
 
@@ -138,7 +148,7 @@ The plots in this section and under the transistor waveforms were drawn by `make
 
 ![spectrum of the model's 4096-sample record at tt](plots/model_spectrum.png)
 
-The model's feedthrough agrees with the transistors within 0.71 dB at every corner. At a null near 30 ppm of Q5's coupling the small-signal couplings alone miss the junctions' change over the 1 Vpp swing, so the model adds a full-scale block run of the core at the tone (design notes). Its SFDR reads higher than the 64-sample transistor records (70.9 against 66.3 dB at tt, and 71.5 against 62.1 dB near Nyquist) because it leaves out the dynamic and thermal distortion of the switch and the output followers, so treat the model's SFDR as an upper bound. Its SNDR is set by the sampled noise, which the transistor records do not contain.
+The model's feedthrough agrees with the transistors within 0.71 dB at every corner. At a null near 30 ppm of Q5's coupling the small-signal couplings alone miss the junctions' change over the 1 Vpp swing, so the model adds a full-scale block run of the core at the tone (design notes). Its SFDR reads higher than the 64-sample transistor records (70.8 against 66.0 dB at tt, and 71.5 against 61.9 dB near Nyquist) because it leaves out the dynamic and thermal distortion of the switch and the output followers, so treat the model's SFDR as an upper bound. Its SNDR is set by the sampled noise, which the transistor records do not contain.
 
 ## Transistor waveforms
 
@@ -159,5 +169,3 @@ The switch core th_core is drawn by `layout/th_core.py` and measures 145.6 by 27
 The pedestal misses its limit. Mean minus 3 sigma reaches -4.18 mV against ±2 mV, with a sigma of 1.22 to 1.37 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core). The four units that acquisition needs set a floor of 0.93 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.
 
 The clock must not rest in hold. A clock stopped in hold puts up to 1.97 V across Q5 (slow corner) once the hold node droops. A pull-up current on the hold nodes moved the stress onto Q5's base-emitter junction (1.72 V reverse) and saturated the output followers, and a clamp under the hold nodes can only act within 30 mV of the lowest normal hold level at 3.1 V and -40 C. The restriction therefore stands as a rule of use.
-
-Feedthrough under mismatch is recorded at tt only (28 samples, worst 64.5 dB), because the slow and fast samples of the last `make mc` did not run.

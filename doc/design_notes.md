@@ -161,21 +161,21 @@ In the first 30-sample feedthrough run at slow, one sample read the SAMP sink's 
 
 ## Pedestal mismatch
 
-On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. The rise from 1.15 mV was not traced to a device group, and `make pedestal-budget` was not rerun on the new core.
+On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. `make pedestal-budget` on the present core accounts for 1.16 mV of it at tt (below), so about 0.7 mV in root sum of squares is not traced to a device group. R_X, new on this core, has no group in the budget.
 
 The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. `make pedestal-budget` perturbs one device group at a time by the kit's own mismatch sigma (tt, schematic core) and gives this budget for the present core:
 
 | group | step per instance | pedestal shift (mV) | instances | sigma share (mV) |
 |---|---|---|---|---|
-| one Q5 unit | +10 % of its area | -0.328 | 8 | 0.93 |
-| one Q7 unit | +10 % of its area | +0.308 | 4 | 0.62 |
-| Q6 of one side | +1.65 mV of threshold | +0.099 | 2 | 0.14 |
-| Q6 of one side | +3 nm of length | +0.390 | 2 | 0.55 |
-| R_B of one side | +0.38 % of its body | +0.068 | 2 | 0.10 |
-| one output follower | +10 % of the area of its eight units | -0.131 | 2 | 0.07 |
-| one replica junction | +10 % of its area | -0.007 | 80 | 0.06 |
+| one Q5 unit | +10 % of its area | -0.327 | 8 | 0.93 |
+| one Q7 unit | +10 % of its area | +0.322 | 4 | 0.64 |
+| Q6 of one side | +1.65 mV of threshold | +0.106 | 2 | 0.15 |
+| Q6 of one side | +3 nm of length | +0.401 | 2 | 0.57 |
+| R_B of one side | +0.38 % of its body | +0.065 | 2 | 0.09 |
+| one output follower | +10 % of the area of its eight units | -0.146 | 2 | 0.07 |
+| one replica junction | +10 % of its area | -0.002 | 80 | 0.02 |
 
-The shares add to 1.26 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. Dividing that share by the square root of 8 by hand brings the budget to about 1.15 mV, which matches the 1.155 mV that the 30 samples of `make mc` at tt gave on the extracted core. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1 below).
+The shares add to 1.28 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. Dividing that share by the square root of 8 by hand brings the budget to about 1.16 mV, against the 1.37 mV that the 30 samples of `make mc` at tt gave on the extracted core. On the core before its replica array was redrawn the same budget came to about 1.15 mV and matched the 1.155 mV of its samples. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1 below).
 
 Three attempts were made on the row.
 
@@ -240,14 +240,6 @@ A first version of the stress deck gave the stop time and the step once as ngspi
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
 
 signoff reads each entry of the pedestal row's `out_of_reach` list in the locked limits as the name of a file holding an attempt's record, while the locked file gives each attempt as a sentence. CI's `signoff run` therefore reports an error on the pedestal row ("there is no file Attempt 1: ..."), which stays open under its pending row. The locked file is not the project's to change, and the attempts are recorded in the pedestal notes above.
-
-Runs of this round that did not complete:
-
-- The last `make mc` ran the pedestal at all 90 samples, but its feedthrough run was stopped after 28 samples at tt (and the three nominal runs), so `doc/results/mc.md` and the datasheet's feedthrough distribution plot were not written by it. The tt samples are given in the datasheet.
-- In the last `make corners` the record bench timed out at all three corners (30 minutes a run) while other runs loaded the machine, so `doc/results/corners.md` lists the record's rows as not measured. The record figures in the README and the datasheet come from the CI run of `signoff run`.
-- In the last `make core`, signoff's run of th_core passed whole (DRC, LVS, extraction, the core's row and both faults), but the whole IP's droop at slow and -40 C timed out in the same loaded machine, so `doc/results/core.md` records the run as incomplete.
-- `make model` did not complete on the final model code, so `doc/results/model.md` is of the core before the replica array was redrawn, and the model's figures in the README and the datasheet come from the model bench of CI's `signoff run`.
-- `make crossings`, `make pedestal-budget` and `make datasheet` were not rerun on the present core, so `doc/crossings.md` and the plots in `doc/plots/` other than `tracking.png` are of the core before the replica array was redrawn.
 
 - The on-device base-collector forward voltage reaches 0.31 V at tt and 3.5 V and 0.32 V at slow and 3.5 V (the plan allows 0.3 V, 0.4 V at -40 C).
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
