@@ -29,7 +29,8 @@ CORNER = "tt"
 PARALLEL = 3
 SCHEMATIC_LINE = re.compile(r'^schematic = "cells/\{cell\}\.spice"$', re.MULTILINE)
 MC_LINE = re.compile(rf"^- pedestal {CORNER} mismatch: .*?ped_mv=\S+?\(sigma ([^)]+)\)", re.MULTILINE)
-MC_COUNT = re.compile(rf"\| {CORNER}, 3sigma of (\d+) samples \|")
+# The row names its worst corner, which may be another than CORNER; the count is the same at each
+MC_COUNT = re.compile(r"\| \w+, 3sigma of (\d+) samples \|")
 MC_NETLISTS = re.compile(r"^- Not a sign-off\. Schematic of (.*?);", re.MULTILINE)
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"

@@ -84,6 +84,15 @@ def test_sigma_from_the_record(tmp_path):
     assert "extracted core" in source and "record" in source
 
 
+def test_sigma_from_a_record_whose_worst_is_at_another_corner(tmp_path):
+    print("pedestal-budget: the record's row names fast as its worst corner")
+    record = tmp_path / "mc.md"
+    record.write_text(RECORD.replace("| tt, 3sigma of 30 samples |", "| fast, 3sigma of 29 samples |"))
+    sigma, count, _ = budget.measured_sigma(tmp_path / "missing", record)
+    print(f"  {sigma} over {count}")
+    assert (sigma, count) == (1.15, 29)
+
+
 def test_sigma_from_the_run_folder(tmp_path):
     print("pedestal-budget: sigma from the samples of a run folder")
     spec = tmp_path / "run" / "spec"
