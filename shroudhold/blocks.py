@@ -4,6 +4,7 @@ import json
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,10 @@ DEPLETION_LIMIT = 0.55
 # clock and A drive of the core's feedthrough bench, and the tone is fitted in the window of the
 # feedthrough post
 SWING_HOLD = 105e-9
+
+# Block runs that need only the track and hold levels run this many at a time, one thread each,
+# beside the whole IP's feedthrough run of the model bench
+PARALLEL_RUNS = 3
 
 # Hold-edge transient: the clock falls at 5, 15 and 25 ns, and the last edge is measured
 EDGE_AT = 25e-9
@@ -556,25 +561,36 @@ def simulate(runner):
     for name in ("b5_hold_p", "samp_hold"):
         levels[name] = printed(text, name)
     columns = ("into_hp_re", "into_hp_im", "into_hn_re", "into_hn_im")
-    driven = {}
-    for port in ("ap", "an", "hp"):
-        if port != "ap":
-            runner.run(f"hold_{port}", hold_deck(levels, driven="v" + port, output=f"hold_{port}.txt"), guess=SETTLE)
-        driven[port] = runner.read(f"hold_{port}.txt", columns, "frequency")
+
+    # Start the runs that need only these levels, a few at a time and the longest first
+    decks = {
+        "swing": (swing_deck(levels), None),
+        "hold_an": (hold_deck(levels, driven="van", output="hold_an.txt"), SETTLE),
+        "hold_hp": (hold_deck(levels, driven="vhp", output="hold_hp.txt"), SETTLE),
+        "hold_high": (leak_deck(levels, "high"), SETTLE),
+        "hold_low": (leak_deck(levels, "low"), SETTLE),
+        "edge": (edge_deck(levels), None),
+        "junction": (junction_deck(levels), None),
+        "noise": (noise_deck(levels), QUICK),
+    }
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        started = {name: pool.submit(runner.run, name, body, guess=guess) for name, (body, guess) in decks.items()}
+        texts = {name: future.result() for name, future in started.items()}
+
+    driven = {port: runner.read(f"hold_{port}.txt", columns, "frequency") for port in ("ap", "an", "hp")}
+
     # Full-scale hold, for what the small-signal couplings leave out
-    runner.run("swing", swing_deck(levels))
     swing = swing_ratio(runner.read("swing.txt", ("clk", "adiff", "odiff"), "time"))
 
     leakage = {}
     for level in ("high", "low"):
-        text = runner.run(f"hold_{level}", leak_deck(levels, level), guess=SETTLE)
+        text = texts[f"hold_{level}"]
         if abs(printed(text, "reached") - 1) > 1e-6:
             raise MeasurementError(f"hold_{level}: the walk to full scale stopped short")
         leakage[f"leak_{level}_p"] = printed(text, "leak_p")
         leakage[f"leak_{level}_n"] = printed(text, "leak_n")
 
     # Hold edge
-    runner.run("edge", edge_deck(levels))
     edge = runner.read("edge.txt", ("hp", "hn"), "time")
     steps = {}
     for side in ("hp", "hn"):
@@ -583,15 +599,14 @@ def simulate(runner):
         steps[side] = after - before
 
     # Unit junctions
-    text = runner.run("junction", junction_deck(levels))
+    text = texts["junction"]
     c5 = np.array([printed(text, f"c5_{k}") for k in range(JUNCTION_POINTS)])
     c7 = np.array([printed(text, f"c7_{k}") for k in range(JUNCTION_POINTS)])
 
     r_base = printed(text, "r_base")
 
     # Noise
-    text = runner.run("noise", noise_deck(levels), guess=QUICK)
-    s_a = printed(text, "s_a")
+    s_a = printed(texts["noise"], "s_a")
 
     return {
         "levels": levels,

@@ -106,7 +106,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make blocks` | single-block benches at the corners |
 | `make crossings` | single-block benches at five crossings of the ranges, outside CI (`doc/crossings.md`) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of this commit's design on a clean clone with an empty HOME passed (exit 0, SIGNOFF OPEN for the whole IP with only the rows of `signoff/pending` open, SIGNOFF PASS for th_core) and took 2746 s in `make test` on 8 cores: 124 s of unit tests, 1738 s in the specification check of `signoff run` on the whole IP, 620 s in its three planted faults, and 113 s and 130 s in the core's own specification check and faults. That is over the 30-minute aim. Other runs shared the machine during it (`make tracking` at the same priority for its first 30 minutes, and `make mc` and `make core` at low priority), so the time does not show the cost of the CI itself, which took 1677 s on an unshared machine before this round. The feedthrough benches' longer pseudo-transient and the model's full-scale block run add to it, and it was not measured again on an unshared machine.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 70e42ab on a clean clone with an empty HOME passed (exit 0, SIGNOFF OPEN for the whole IP with only the rows of `signoff/pending` open, SIGNOFF PASS for th_core) and took 1873 s in `make test` on 8 cores, with nothing else running: 67 s of unit tests, 1086 s in the specification check of `signoff run` on the whole IP, 513 s in its three planted faults, and 100 s and 106 s in the core's own specification check and faults. That is 73 s over the 30-minute aim. signoff starts the benches in the order of the configuration, which put the two 64-sample records last, and the model bench, which the buffer fault runs again at every corner, ran its block runs one after another. The benches are now listed longest first, and the model bench runs its block runs three at a time (2.7 minutes against 6 at tt, with the same figures). A schedule of the measured run times puts the next `make test` near 1,600 s, which has not been measured yet.
 
 ## Tools
 
