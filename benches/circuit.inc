@@ -2,7 +2,7 @@
 
 * supply and device
 VCC vcc 0 {vdd}
-xdut vcc 0 vinp vinn clk clkb voutp voutn shroudhold
+xdut vcc 0 vinp vinn clk clkb voutp voutn wden shroudhold
 
 * converter sampling network and its routing
 RLP voutp lp 150
@@ -17,6 +17,12 @@ RSP srcp vinp 50
 RSN srcn vinn 50
 RCK srck clk 50
 RCKB srckb clkb 50
+
+* watchdog enable, tied to VCC through 1 kohm
+* A bench that holds the switch in hold for longer than the watchdog allows sets wden=0.
+.param wden=1
+VWDEN srcwden 0 {wden*vdd}
+RWDEN srcwden wden 1k
 
 * operating-point guesses, kept for the benches' own analyses
 .include nodeset.inc

@@ -7,13 +7,17 @@
 * supply, reference, clock shifter, core and output followers
 VCC vcc 0 {vdd}
 xbias vcc 0 nb pb vcas bloop bloop th_bias
-xclk vcc 0 clk clkb nb pb samp hold th_clkshift
+xclk vcc 0 clk clkb nb pb samp hold wden th_clkshift
 xdut vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
 Cw_samp samp 0 10f
 Cw_hold hold 0 10f
 Cw_hp hp 0 10f
 Cw_hn hn 0 10f
+
+* watchdog off, because the 42.6 ns hold outlasts its firing time
+VWDEN srcwden 0 0
+RWDEN srcwden wden 1k
 
 * converter sampling network and its routing
 RLP voutp lp 150

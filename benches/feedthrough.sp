@@ -6,6 +6,9 @@
 .include settle.inc
 .include saves.inc
 
+* watchdog off, because the 42.6 ns hold outlasts its firing time
+.param wden=0
+
 * mid-scale for the operating point, then a tone that crosses zero at the last hold edge (105 ns)
 .param fin=47e6 amp=0.25 vcm=1.6 thold=105n
 VSP srcp 0 sin({vcm} {amp} {fin} {thold-4/fin})

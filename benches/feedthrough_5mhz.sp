@@ -6,6 +6,9 @@
 .include settle.inc
 .include saves.inc
 
+* watchdog off, because the 200 ns hold outlasts its firing time
+.param wden=0
+
 * start the tone at mid-scale after the operating point, half a period before the last hold edge
 * A whole period ahead of the edge would need a negative delay, so the tone starts at 5 ns and
 * crosses zero falling at 105 ns.

@@ -4,12 +4,14 @@
 .include harness.inc
 .include saves.inc
 
-* full-scale input; the clock stops in hold at 5 ns
-.param vcm=1.6 amp=0.25 fin=10.9375e6
-VSP srcp 0 sin({vcm} {amp} {fin})
-VSN srcn 0 sin({vcm} {-amp} {fin})
-VCK srck 0 pwl(0 {vclk} 5n {vclk} 5.05n 0)
-VCKB srckb 0 pwl(0 0 5n 0 5.05n {vclk})
+* full-scale input at 47 MHz, at its crest when the clock stops at 105 ns
+* One node A is then at its trough, and its Q5 stands off most while the input keeps running.
+.param vcm=1.6 amp=0.25 fin=47e6 thold=105n
+VSP srcp 0 sin({vcm} {amp} {fin} {thold-4.25/fin})
+VSN srcn 0 sin({vcm} {-amp} {fin} {thold-4.25/fin})
+
+* eleven clock periods from track, then held from 105 ns
+.include hold_clock.inc
 
 .control
 set wr_singlescale

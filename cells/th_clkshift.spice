@@ -1,6 +1,6 @@
 * th_clkshift clock level shifter
 
-.subckt th_clkshift VCC VSS CLK CLKB NB PB SAMP HOLD
+.subckt th_clkshift VCC VSS CLK CLKB NB PB SAMP HOLD WDEN
 
 * reference gate, 0.65 V
 * it outvotes both clock inputs when both are low, so a stopped driver leaves the switch in track
@@ -38,5 +38,35 @@ XMSB SAMP NB VSS VSS sg13_hv_nmos w=40u l=1u ng=8 m=6
 * its weak 0.4 mA sink lets HOLD fall after SAMP rises, so the tail never loses both devices
 XMFA VCC DA HOLD VSS sg13_hv_nmos w=20u l=0.45u ng=4
 XMSA HOLD NB VSS VSS sg13_hv_nmos w=40u l=1u ng=8 m=4
+
+* watchdog ramp, charged while CLK is low
+* 10 uA into 74 fF reaches the 1.2 V trip level in about 9 ns, so a 5 ns hold never fires it.
+XMWT RAMP PB VCC VCC sg13_hv_pmos w=4u l=1u $ a tenth of the reference gate's source
+XCWT RAMP VSS cap_cmim w=7u l=7u $ 74 fF
+XMWC RAMP CLK VSS VSS sg13_hv_nmos w=2u l=0.45u $ empties the ramp from VCC within a 5 ns track
+
+* trip level, 1.2 V
+* It is a PB current in an rppd body, as the ramp current is, so the firing time goes with R times C.
+XMWH TRIP PB VCC VCC sg13_hv_pmos w=8u l=1u $ twice the ramp source
+XRWH TRIP VSS VSS rppd w=0.5u l=115u $ 59.8 kohm
+
+* comparator, on only while WDEN is high
+XMW1 FIRE RAMP COMMON VSS sg13_hv_nmos w=4u l=0.45u
+XMW2 VCC TRIP COMMON VSS sg13_hv_nmos w=4u l=0.45u
+XMWE COMMON WDEN SINK VSS sg13_hv_nmos w=8u l=0.45u
+XMWS SINK NB VSS VSS sg13_hv_nmos w=16u l=1u $ 40 uA
+XMWP FIRE FIRE VCC VCC sg13_hv_pmos w=8u l=0.45u
+XMWQ WG FIRE VCC VCC sg13_hv_pmos w=16u l=0.45u $ 80 uA into the steering gate
+
+* steering gate, held low in track and in a normal hold
+XMWL WG NB VSS VSS sg13_hv_nmos w=2u l=1u $ 5 uA, outrun by the comparator once it fires
+XMWR WG CLK VSS VSS sg13_hv_nmos w=4u l=0.45u $ releases the steering at the next CLK high
+XMWF VSS VCG WG WG sg13_hv_pmos w=8u l=0.45u $ clamps the gate near VCG + 1.3 V, keeps CB about 1.2 V
+
+* steering device, forces track
+* It carries the CLKB side's current from CB into DA, so DA falls and DB rises as in track while the
+* pair's tail node stays where it is. Moving the tail node instead disturbed NB and left 1 mV on the
+* first sample after the clock restarted.
+XMWX DA WG CB VSS sg13_hv_nmos w=20u l=0.45u ng=4 $ small drain on DA, slows HOLD's rise by 5 ps
 
 .ends th_clkshift

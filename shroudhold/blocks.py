@@ -212,14 +212,24 @@ print nb pb vcas
 """
 
 
+def watchdog(enabled):
+    """Watchdog enable of the clock shifter, tied to VCC or VSS through 1 kohm as in the benches.
+
+    The hold decks keep the core in hold for their whole run, longer than the watchdog allows, so
+    they hold it off as the feedthrough benches do.
+    """
+    level = "{vdd}" if enabled else "0"
+    return f"VWDEN srcwden 0 {level}\nRWDEN srcwden wden 1k\n"
+
+
 # Track: the buffer, loaded by the core in track and the output followers
 
 def tracking(levels, drive):
     """The whole signal path held in track, its input set by the source line drive."""
     bias = BIAS_SOURCES.format(**levels)
     return f"""VCC vcc 0 {{vdd}}
-{bias}xclk vcc 0 clk clkb nb pb samp hold th_clkshift
-VCK clk 0 {{vclk}}
+{bias}xclk vcc 0 clk clkb nb pb samp hold wden th_clkshift
+{watchdog(True)}VCK clk 0 {{vclk}}
 VCKB clkb 0 0
 xin vcc 0 vinp vinn nb pb vcas ap an th_inbuf
 xcore vcc 0 ap an samp hold nb hp hn th_core
@@ -299,8 +309,8 @@ def holding(levels):
     """The core in hold with its clock shifter and output followers, A and H left to sources."""
     bias = BIAS_SOURCES.format(**levels)
     return f"""VCC vcc 0 {{vdd}}
-{bias}xclk vcc 0 clk clkb nb pb samp hold th_clkshift
-VCK clk 0 0
+{bias}xclk vcc 0 clk clkb nb pb samp hold wden th_clkshift
+{watchdog(False)}VCK clk 0 0
 VCKB clkb 0 {{vclk}}
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
@@ -317,8 +327,8 @@ def swing_deck(levels):
     swing = (levels["a_high_p"] - levels["a_low_p"]) / 2
     return f"""VCC vcc 0 {{vdd}}
 xbias vcc 0 nb pb vcas bloop bloop th_bias
-xclk vcc 0 clk clkb nb pb samp hold th_clkshift
-xcore vcc 0 ap an samp hold nb hp hn th_core
+xclk vcc 0 clk clkb nb pb samp hold wden th_clkshift
+{watchdog(False)}xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
 {loads()}
 .param fin={FEEDTHROUGH_TONE:g} amp={swing:.9f} thold={SWING_HOLD:g}
@@ -424,8 +434,8 @@ print reached leak_p leak_n
 def edge_deck(levels):
     bias = BIAS_SOURCES.format(**levels)
     return f"""VCC vcc 0 {{vdd}}
-{bias}xclk vcc 0 clk clkb nb pb samp hold th_clkshift
-xin vcc 0 vinp vinn nb pb vcas ap an th_inbuf
+{bias}xclk vcc 0 clk clkb nb pb samp hold wden th_clkshift
+{watchdog(True)}xin vcc 0 vinp vinn nb pb vcas ap an th_inbuf
 xcore vcc 0 ap an samp hold nb hp hn th_core
 xout vcc 0 hp hn nb voutp voutn th_outbuf
 {loads()}

@@ -424,6 +424,54 @@ def stress_figures(args, data, prefix, report):
             report.figure(prefix + "off_reverse_v", -value)
 
 
+def watchdog(args, directory, report):
+    data = load(directory, "watchdog", ("clk", "samp", "outp", "outn"))
+    time, samp = data["time"], data["samp"]
+    rising, falling = clock.crossings(time, data["clk"])
+    holds = clock.hold_phases(rising, falling)
+    if len(holds) < 3:
+        raise MeasurementError(f"{len(holds)} complete holds, at least 3 needed")
+
+    # Find the stopped hold, the longest, and the normal holds around it
+    lengths = holds[:, 1] - holds[:, 0]
+    stopped = int(np.argmax(lengths))
+    normal = np.median(lengths)
+    if lengths[stopped] < args.stopped * normal:
+        raise MeasurementError(
+            f"longest hold {lengths[stopped] * 1e9:.4g} ns, under {args.stopped:g} times "
+            f"the normal {normal * 1e9:.4g} ns: the clock never stops in hold"
+        )
+    if stopped == 0 or stopped + 1 >= len(holds):
+        raise MeasurementError("the stopped hold needs a normal hold before it and one after it")
+    stop, restart = holds[stopped]
+
+    # Time the firing from SAMP's crossing of its middle level in the last clocked period
+    before = waveform.segment(time, samp, holds[stopped - 1, 0], stop)[1]
+    middle = (before.max() + before.min()) / 2
+    stopped_hold = (time > stop) & (time < restart)
+    fell = time[stopped_hold & (samp < middle)]
+    if fell.size == 0:
+        raise MeasurementError("SAMP never falls through its middle level after the clock stops")
+    rose = time[stopped_hold & (time > fell[0]) & (samp >= middle)]
+    if rose.size == 0:
+        raise MeasurementError(
+            f"SAMP stays under {middle:.4g} V through the {lengths[stopped] * 1e9:.4g} ns hold: "
+            "the watchdog never fires"
+        )
+    report.figure("t_fire_ns", (rose[0] - stop) * 1e9)
+
+    # Compare the first sample after the restart with the sample taken at the stop
+    output = differential(data, "outp", "outn")
+    first = holds[stopped + 1, 0]
+    if first - restart > 2 * normal:
+        raise MeasurementError(f"the first hold after the restart comes {(first - restart) * 1e9:.4g} ns late")
+    if first + args.at >= holds[stopped + 1, 1] or stop + args.at >= rose[0]:
+        raise MeasurementError(f"a sample read {args.at * 1e9:g} ns after its edge falls outside its hold")
+    held = np.interp([stop + args.at, first + args.at], time, output)
+    report.figure("first_error_mv", (held[1] - held[0]) * 1e3)
+    report.figure("held_v", held[0])
+
+
 def device_stress(args, directory, report):
     data = load(directory, args.bench, ())
     vce_figures(report, data, args.start)
@@ -467,6 +515,10 @@ def parser():
     sub = command("stress", stress, "device voltages at full scale and twice full scale")
     # The switch settles about 1 ns after the clock input edge, behind the level shifter's delay
     sub.add_argument("--settle", type=float, default=1.0e-9, help="off devices judged from this long after each edge (s)")
+
+    sub = command("watchdog", watchdog, "firing time of the watchdog and the first sample after the restart")
+    sub.add_argument("--at", type=float, default=4.5e-9, help="sample offset after the falling crossing (s)")
+    sub.add_argument("--stopped", type=float, default=3.0, help="a hold this many times the normal one is the stopped hold")
 
     sub = command("vce", device_stress, "largest collector-emitter voltages of a bench")
     sub.add_argument("--bench", required=True, help="file to read, without .txt")

@@ -703,6 +703,89 @@ def test_stress_refuses_missing_second_file(tmp_path):
     assert "stress_x2.txt: no such file" in result[3]
 
 
+# Watchdog
+
+
+SAMP_LOW, SAMP_HIGH = 0.47, 1.75
+
+
+def watchdog_bench(directory, fire=11.3e-9, error=0.42e-3, stop_for=40e-9, fires=True, seed=8):
+    """Ten clock periods, a hold stopped for stop_for, then three periods; SAMP rises fire after the stop."""
+    rising, falling = regular_edges(10)
+    stop = falling[-1]
+    restart = stop + stop_for
+    rising = np.append(rising, restart + PERIOD * np.arange(4))
+    falling = np.append(falling, restart + PERIOD / 2 + PERIOD * np.arange(3))
+    time = uneven_time(rising[-1] + PERIOD / 2, seed)
+
+    # SAMP follows the clock, and the watchdog lifts it inside the stopped hold
+    tracking, _ = in_phase(time, rising + CLOCK_DELAY, falling + CLOCK_DELAY)
+    forced = (time > stop + fire) & (time < restart + CLOCK_DELAY) if fires else np.zeros_like(time, bool)
+    rise = np.clip((time - stop - fire) / 0.2e-9, 0, 1)
+    samp = np.where(tracking, SAMP_HIGH, np.where(forced, SAMP_LOW + (SAMP_HIGH - SAMP_LOW) * rise, SAMP_LOW))
+
+    # The first hold after the restart holds the error, every other sample the input
+    holding, index = in_phase(time, falling, rising)
+    first = falling.size - 3
+    since = time - falling[np.maximum(index, 0)]
+    output = 0.5 + np.where(holding, 4e-3 * np.exp(-since / 0.1e-9) + np.where(index == first, error, 0.0), 0.0)
+
+    columns = {"time": time, "clk": clock_wave(time, rising, falling), "samp": samp}
+    split(columns, "out", output, 1.05)
+    return write_bench(directory, "watchdog", columns)
+
+
+@pytest.mark.parametrize("fire, error", [(11.3e-9, 0.42e-3), (8.1e-9, -0.42e-3), (16.0e-9, 1.7e-3)])
+def test_watchdog_reads_known_firing(tmp_path, fire, error):
+    print(f"watchdog: fires {fire * 1e9:g} ns after the stop, first sample off by {error * 1e3:g} mV")
+    watchdog_bench(tmp_path, fire=fire, error=error)
+    status, figures, _, stderr = run_post(tmp_path, "watchdog")
+    show(figures, stderr)
+    assert status == 0, stderr
+    assert figures["t_fire_ns"] == pytest.approx(fire * 1e9 + 0.1, abs=0.03)
+    assert figures["first_error_mv"] == pytest.approx(error * 1e3, abs=1e-3)
+    assert figures["held_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_watchdog_refuses_a_hold_that_never_fires(tmp_path):
+    print("watchdog: SAMP stays low through the stopped hold")
+    watchdog_bench(tmp_path, fires=False)
+    result = run_post(tmp_path, "watchdog")
+    refused(result)
+    assert "never fires" in result[3]
+
+
+def test_watchdog_refuses_a_clock_that_never_stops(tmp_path):
+    print("watchdog: the longest hold is a normal one")
+    watchdog_bench(tmp_path, stop_for=PERIOD / 2)
+    result = run_post(tmp_path, "watchdog")
+    refused(result)
+    assert "never stops in hold" in result[3]
+
+
+def test_watchdog_refuses_swapped_clock(tmp_path):
+    print("watchdog: the clock column inverted, so the long phase is a track")
+    path = watchdog_bench(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    column = lines[0].split().index("clk")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = f"{VCLK - float(fields[column]):.8e}"
+        rows.append("  ".join(fields) + "\n")
+    path.write_text(lines[0] + "".join(rows))
+    refused(run_post(tmp_path, "watchdog"))
+
+
+def test_watchdog_refuses_missing_restart(tmp_path):
+    print("watchdog: the file ends in the stopped hold")
+    path = watchdog_bench(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 130e-9]
+    path.write_text(lines[0] + "".join(kept))
+    refused(run_post(tmp_path, "watchdog"))
+
+
 # Garbled waveforms, every subcommand
 
 
@@ -718,6 +801,7 @@ def good_benches(benches):
     stress_bench(folder)
     stress_bench(folder, name="stress_x2", scale=1.3)
     record_bench(folder, periods=70)
+    watchdog_bench(folder)
     return folder
 
 
@@ -728,6 +812,7 @@ SUBCOMMANDS = {
     "droop": "droop",
     "pedestal": "pedestal",
     "stress": "stress_x2",
+    "watchdog": "watchdog",
 }
 
 

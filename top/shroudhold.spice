@@ -6,12 +6,12 @@
 .include ../cells/th_core.spice
 .include ../cells/th_outbuf.spice
 
-.subckt shroudhold VCC VSS VINP VINN CLK CLKB VOUTP VOUTN
+.subckt shroudhold VCC VSS VINP VINN CLK CLKB VOUTP VOUTN WDEN
 
 * blocks
 * the reference loop is closed here, between its two loop pins
 xbias VCC VSS NB PB VCAS BLOOP BLOOP th_bias
-xclk VCC VSS CLK CLKB NB PB SAMP HOLD th_clkshift
+xclk VCC VSS CLK CLKB NB PB SAMP HOLD WDEN th_clkshift
 xin VCC VSS VINP VINN NB PB VCAS AP AN th_inbuf
 xcore VCC VSS AP AN SAMP HOLD NB HP HN th_core
 xout VCC VSS HP HN NB VOUTP VOUTN th_outbuf
