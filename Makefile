@@ -10,7 +10,7 @@ SHELL := /bin/bash
 PROGRESS = $(PYTHON) scripts/progress.py
 
 # run folders of the sweeps, named by signoff after their benches
-CORNERS_RUN := $(RUNS)/shroudhold.sim.acquire+record+feedthrough+droop+stress/spec
+CORNERS_RUN := $(RUNS)/shroudhold.sim.acquire+record+feedthrough+droop+stress+stopped_hold+stopped_low+watchdog/spec
 MC_RUN := $(RUNS)/shroudhold.sim.pedestal/spec
 MC_FEEDTHROUGH_RUN := $(RUNS)/feedthrough.sim.feedthrough/spec
 MODEL_RUN := $(RUNS)/shroudhold.sim.model/spec
@@ -27,10 +27,10 @@ tt: layout
 	[ $${PIPESTATUS[0]} -eq 0 ] || { cat build/tt.log; exit 1; }
 	$(PYTHON) -m shroudhold.table build/tt.log
 
-# the same benches over process, supply and temperature, recorded in doc/results
+# the same benches, the stopped clock and the watchdog over process, supply and temperature, recorded in doc/results
 corners: layout
 	mkdir -p build
-	command="signoff sim $(CONFIG) acquire record feedthrough droop stress --corner $(CORNERS)"; \
+	command="signoff sim $(CONFIG) acquire record feedthrough droop stress stopped_hold stopped_low watchdog --corner $(CORNERS)"; \
 	echo "make corners: $$command"; \
 	$$command 2>&1 | $(PROGRESS) build/corners.log $(CORNERS_RUN); status=$${PIPESTATUS[0]}; \
 	$(PYTHON) scripts/record.py corners "$$command" build/corners.log $$status $(CORNERS_RUN)

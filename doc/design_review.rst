@@ -156,18 +156,20 @@ causes. The fixes below are in the circuit, and the figures come from the benche
        clock stopped in hold with the sample at the trough of node A and a full-scale 47 MHz input
        still running, Q5 at 1.51 V when A's crest comes at 31.9 ns (1.3 mV/ns of droop)
      - serious
-     - The firing time is bounded by Q5's stand-off (before any npn13G2 passes 1.5 V, about 20 ns
-       with the present droop) and by a normal hold (never within 5 ns), and the ``stopped_hold``
-       bench reads from the hold edge on. Not built yet.
-     - ``stopped_hold.vce_max_v`` (pending) and the row ``watchdog_time``, not yet written
+     - A watchdog in th_clkshift whose ramp and trip level come from one cap_cmim and one rppd
+       fires 10.3 to 13.6 ns after the falling CLK edge, and the ``stopped_hold`` bench reads from
+       the hold edge on, with the sample at A's trough and the 47 MHz input running (1.36 to
+       1.44 V)
+     - ``stopped_hold.vce_max_v`` and ``watchdog.t_fire_ns`` (row ``watchdog_time``, at least
+       7.5 ns) at every corner
    * - WR-2
      - A watchdog firing within 20 ns ends the 42.6 ns hold of both feedthrough benches, and the
        fit then reads the tracked tone near 0 dB
      - serious
-     - A static enable port WDEN, tied to VCC in use and held low by the feedthrough benches, so
-       that the switch measured is the switch in use. Not built yet.
-     - ``feedthrough.atten_db`` and ``core_feedthrough.atten_db`` with WDEN low, once the port
-       exists
+     - A static enable port WDEN, tied to VCC in use and held low by the feedthrough benches and
+       the model's hold runs, so that the switch measured is the switch in use
+     - ``feedthrough.atten_db`` and ``core_feedthrough.atten_db`` with WDEN low, and ``record``,
+       ``acquire`` and ``pedestal`` with WDEN high
    * - WR-3
      - In a time-interleaved pair, one, two and three Q5 units acquire in 11.7 ns (tt), 6.8 ns (tt)
        and 4.46 ns (fast) against 4 ns
@@ -194,6 +196,6 @@ causes. The fixes below are in the circuit, and the figures come from the benche
      - ``startup.sp`` loads the reference with 100, 30 and 50 sink units on NB, PB and VCAS, while
        the cells hang 161 units and 150 fF on NB, 35 on PB and 56 on VCAS
      - minor
-     - The bench takes the landed fan-out. Not done yet; start-up reads 0.19 us at worst against
-       2 us, so the row is not at risk meanwhile.
+     - The bench takes the landed fan-out, with the watchdog's own 0.45 NB units and 0.3 PB units,
+       and the top's wire loads on NB, PB and VCAS
      - ``startup.t_start_us`` at every corner

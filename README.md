@@ -16,6 +16,8 @@ shroudhold is a fully differential bipolar track-and-hold on IHP SG13G2 for a 10
                  |   |                  ^ SAMP      ^ HOLD                   |
   CLK, CLKB -----|---|-------->+----------------------+                      |
   1.2 V CMOS     |   |         | th_clkshift          |                      |
+  WDEN ----------|---|-------->| level shift,         |                      |
+  (tie to VCC)   |   |         | hold watchdog        |                      |
                  |   |         +----------------------+                      |
                  +---+------------ NB, PB, VCAS ------------------------------+
                      +-----------+
@@ -27,7 +29,7 @@ Each hold node is coupled to the opposite side's node A through six strings of f
 
 ## Results
 
-The figures come from runs of the circuit of this commit: feedthrough, acquisition, the record, power, droop and Vce from `make corners` (`doc/results/corners.md`), the pedestal and the feedthrough under mismatch from `make mc` (30 fixed-seed samples at each corner, all of which ran), the core alone from `make core`, the model from `make model`, and the reference, the stopped-clock rows and the record near Nyquist from the `signoff run` of a clean clone's CI (its table is `build/signoff/shroudhold/spec/table.md`). The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). Rows marked met on figures from CI were met there. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
+The figures come from runs of the circuit of this commit: feedthrough, acquisition, the record, power, droop, Vce, the stopped clock and the watchdog from `make corners` (`doc/results/corners.md`), the pedestal and the feedthrough under mismatch from `make mc` (30 fixed-seed samples at each corner, all of which ran), the core alone from `make core`, the model from `make model`, and the reference and the record near Nyquist from the `signoff run` of a clean clone's CI (its table is `build/signoff/shroudhold/spec/table.md`). The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). Rows marked met on figures from CI were met there. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
@@ -40,7 +42,7 @@ The figures come from runs of the circuit of this commit: feedthrough, acquisiti
 | power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | extracted core | met |
 | SNDR of the record (dB) | at least 56 | 65.9 | 71.7 | 63.6 | extracted core | met (sampling_tt, sampling) |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic, CI's signoff run | met |
-| reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | schematic, CI's signoff run | met |
+| reference start-up, loaded by the landed fan-out (us) | at most 2 | 0.075 | 0.153 | 0.105 | schematic, CI's signoff run | met |
 | core alone, feedthrough (dB) | at least 60 | 89.7 | 89.5 | 95.7 | extracted core | met |
 | model feedthrough error (dB) | at most 3 | 0.28 | 0.46 | 0.71 | model against extracted, make model | met |
 | stretch: feedthrough (dB) | at least 70 | 89.8 | 89.4 | 95.1 | extracted core | met |
@@ -53,8 +55,9 @@ The project adds rows of its own:
 | gain of the record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | met |
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
-| Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met (CI's signoff run) |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.71 | missed after three attempts, the clock must not rest in hold (CI's signoff run) |
+| Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
+| Vce from the hold edge after the clock stops in hold, 47 MHz full scale running (V) | at most 1.5 | 1.44 | 1.41 | 1.36 | met |
+| watchdog firing time after the clock stops in hold (ns) | at least 7.5 | 11.8 | 13.6 | 10.3 | met |
 | rppd noise in .noise against 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | met (model) |
 
@@ -62,7 +65,9 @@ The drawn core measures 145.6 by 272.1 um (39,615 um2). signoff's DRC finds no e
 
 ![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
-Two rows are not met, and both stand open in `signoff/pending` after three recorded attempts with their best figures. The locked limits mark the pedestal out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present core the 30 samples a corner give a sigma of 1.22 to 1.37 mV, against 1.07 to 1.16 mV on the core before the replica array was redrawn. A clock stopped in hold lets the hold nodes droop until Q5 stands off up to 1.97 V, and a clamp would have to act within 30 mV of the lowest normal hold level, so the datasheet requires a clock that never rests in hold. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.24 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+One row of the specification is not met. The pedestal stands open in `signoff/pending` after three recorded attempts with its best figure, and the locked limits mark it out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present core the 30 samples a corner give a sigma of 1.22 to 1.37 mV, against 1.07 to 1.16 mV on the core before the replica array was redrawn.
+
+A clock that rests in hold used to let the hold nodes droop until Q5 stood off up to 1.97 V. The clock shifter now holds a watchdog, which returns the switch to track 10.3 to 13.6 ns after the falling CLK edge of a hold that does not end, and releases it at the next CLK high. Q5 then stays under 1.44 V from the hold edge on, with the sample taken at the trough of node A and a full-scale 47 MHz input still running, and the first sample after the clock restarts lies within 0.8 mV of the sample taken at the stop. The static input WDEN enables the watchdog and is tied to VCC in use. The feedthrough benches hold it low, because their 42.6 ns hold outlasts the watchdog, and every other bench holds it high. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.24 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
 
 The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.71 dB at every corner (`make model`), after a full-scale block run of the core joined its small-signal couplings (design notes). Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
@@ -95,7 +100,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 
 | target | what it runs |
 |---|---|
-| `make corners` | the step, the record, feedthrough, droop and stress at tt, slow and fast (`doc/results/corners.md`) |
+| `make corners` | the step, the record, feedthrough, droop, stress, the stopped clock and the watchdog at tt, slow and fast (`doc/results/corners.md`) |
 | `make mc` | the pedestal and, outside CI, the feedthrough over 30 fixed-seed mismatch samples at each corner (`doc/results/mc.md`) |
 | `make core` | draws the core, runs its own configuration (DRC, LVS, extraction and the core-alone feedthrough), prints each replica mid-node's capacitance from the extraction and reruns feedthrough, acquisition and droop on the extracted core (`doc/results/core.md`) |
 | `make tracking` | the whole IP's feedthrough at tt at -40, 27 and 125 C and at slow and fast, for the replica strings on the extracted core and for one fixed cap_cmim a side on a patched copy (`doc/results/tracking.md`) |

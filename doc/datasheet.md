@@ -11,16 +11,25 @@ The IP runs from one 3.1 to 3.5 V supply over -40 to 125 C and takes the convert
 | VCC | supply | 3.3 V (3.1 to 3.5 V) |
 | VSS | supply | 0 V, substrate |
 | VINP, VINN | analog input | 1.60 V common mode (±50 mV), 1 Vpp differential full scale |
-| CLK, CLKB | clock input | complementary 1.2 V CMOS (1.08 to 1.32 V swing), 100 MS/s, 50 % duty |
+| CLK, CLKB | clock input | complementary 1.2 V CMOS (1.08 to 1.32 V swing), 50 to 100 MS/s, 50 % duty |
+| WDEN | static input | watchdog enable, tie to VCC; low disables the watchdog (test only) |
 | VOUTP, VOUTN | analog output | common mode about 1.13 V at 3.3 V and 27 C, 1 Vpp differential full scale, gain +1.0 |
 
 The input buffer presents the bases of its input pair, and you can drive it from a 50 ohm source per side. Each output drives the converter's sampling network, characterized as 150 ohm in series with 0.5 pF plus 50 fF of routing.
 
 ## Using the track-and-hold
 
-The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge (3.51 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.18 to 0.29 ns (`make corners`). The reference starts by itself within 0.1 us after the supply is up.
+The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge (3.51 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.18 to 0.29 ns (`make corners`). The reference starts by itself within 0.16 us after the supply is up.
 
-You must not stop the clock with CLK low and CLKB high. A held value cannot be kept indefinitely, and once the hold node has drooped the switch device Q5 stands off up to 1.97 V, above the 1.5 V rating of npn13G2. A clock driver that stops with both inputs low is safe, because the clock shifter then selects track. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
+A held value cannot be kept indefinitely. The hold nodes droop by the output followers' base current, and a long enough hold would take the switch device Q5 past the 1.5 V rating of npn13G2. The clock shifter therefore holds a watchdog. When CLK stays low for longer than its firing time, it puts the switch back into track, and the next CLK high releases it, so the first hold after a restart is a normal one.
+
+| watchdog figure | tt | slow | fast |
+|---|---|---|---|
+| firing time from the falling CLK edge to SAMP at mid-swing (ns) | 11.8 | 13.6 | 10.3 |
+| largest npn13G2 Vce from the hold edge, clock stopped in hold with a full-scale 47 MHz input (V) | 1.44 | 1.41 | 1.36 |
+| first sample after a 40 ns stop, against the sample taken at the stop (mV) | -0.65 | -0.76 | -0.50 |
+
+Every hold shorter than the shortest firing time, 10.3 ns at the fast corner, is kept, so with a 50 % duty cycle you must clock the IP at 48.4 MS/s or faster, and 50 MS/s leaves a small margin. The project's own row holds the firing time to at least 7.5 ns at every corner. A clock driver that stops with both inputs low is also safe, because the clock shifter then selects track. WDEN enables the watchdog and must be tied to VCC in use. The feedthrough testbenches hold WDEN low, because their 42.6 ns hold would otherwise end in track, and a normal 5 ns hold never reaches the watchdog, so the switch they measure is the switch in use. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
 
 The differential pedestal (hold step) is a fixed offset on each die, set mostly by device mismatch. It is not trimmed inside the IP, so you must remove it with the converter's own offset calibration.
 
@@ -63,7 +72,7 @@ A hold much longer than a clock period behaves differently. The replica strings 
 | block | function |
 |---|---|
 | th_bias | self-biased reference with start-up, current times rppd flat over temperature |
-| th_clkshift | folds the 1.2 V clock to the SAMP and HOLD levels of the steering pairs |
+| th_clkshift | folds the 1.2 V clock to the SAMP and HOLD levels of the steering pairs, and returns the switch to track when a hold does not end |
 | th_inbuf | degenerated npn pair with 150 ohm rppd loads (gain 1) |
 | th_core | switch followers Q5, steering pairs, 1 pF holds and replica strings (drawn) |
 | th_outbuf | emitter followers on sg13_hv_nmos sinks |
@@ -85,7 +94,7 @@ Each figure is labelled by its source: "extracted" means the whole IP with th_co
 | power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | 55.4 at tt | extracted, make corners | met |
 | SNDR, 10.9375 MHz, 64 samples (dB) | at least 56 | 65.9 | 71.7 | 63.6 | 63.6 at fast | extracted, make corners | met |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | 8.84 at fast | schematic, signoff run | met |
-| reference start-up (us) | at most 2 | 0.083 | 0.084 | 0.090 | 0.090 at fast | schematic, signoff run | met |
+| reference start-up, loaded by the landed fan-out (us) | at most 2 | 0.075 | 0.153 | 0.105 | 0.153 at slow | schematic, signoff run | met |
 | core alone, feedthrough at 47 MHz (dB) | at least 60 | 89.7 | 89.5 | 95.7 | 89.5 at slow | extracted core alone, signoff run of th_core in make core | met |
 | model against transistors, feedthrough (dB) | at most 3 | 0.28 | 0.46 | 0.71 | 0.71 at fast | model and extracted, make model | met |
 | stretch: feedthrough at 47 MHz (dB) | at least 70 | 89.8 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
@@ -98,8 +107,9 @@ The project adds rows of its own:
 | gain of the held record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | extracted, make corners | met |
 | reference current times rppd, spread from -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | schematic, signoff run | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | extracted, make corners | met |
-| Vce after the clock driver stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | extracted, signoff run | met |
-| Vce after the clock stops in hold (V) | at most 1.5 | 1.92 | 1.97 | 1.71 | extracted, signoff run in CI | missed |
+| Vce after the clock driver stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | extracted, make corners | met |
+| Vce from the hold edge after the clock stops in hold (V) | at most 1.5 | 1.44 | 1.41 | 1.36 | extracted, make corners | met |
+| watchdog firing time (ns) | at least 7.5 | 11.8 | 13.6 | 10.3 | extracted, make corners | met |
 | rppd noise in .noise against 4kTR (ratio) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic, signoff run | met |
 | model SFDR, 4096 samples at 10.96 MHz (dB) | at least 60 | 70.9 | 70.2 | 66.8 | model, make model | met |
 
@@ -167,5 +177,3 @@ The switch core th_core is drawn by `layout/th_core.py` and measures 145.6 by 27
 ## What is not met
 
 The pedestal misses its limit. Mean minus 3 sigma reaches -4.18 mV against ±2 mV, with a sigma of 1.22 to 1.37 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core). The four units that acquisition needs set a floor of 0.93 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.
-
-The clock must not rest in hold. A clock stopped in hold puts up to 1.97 V across Q5 (slow corner) once the hold node droops. A pull-up current on the hold nodes moved the stress onto Q5's base-emitter junction (1.72 V reverse) and saturated the output followers, and a clamp under the hold nodes can only act within 30 mV of the lowest normal hold level at 3.1 V and -40 C. The restriction therefore stands as a rule of use.

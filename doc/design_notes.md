@@ -195,13 +195,19 @@ The hold runs of the model first drove each port of the core in turn within one 
 
 ## Clock stopped in hold
 
-With the clock stopped in hold (CLK low, CLKB high) the hold nodes lose the output followers' base current, about 1.3 uA a side, and droop until Q5 conducts from its lowered base. Q5 then stands off up to 1.92 V at tt, 1.97 V at slow and 1.70 V at fast (`stopped_hold` bench), against the 1.5 V rating. Three attempts were made on the row.
+Before the watchdog, with the clock stopped in hold (CLK low, CLKB high) the hold nodes lose the output followers' base current, about 1.3 uA a side, and droop until Q5 conducts from its lowered base. Q5 then stood off up to 1.92 V at tt, 1.97 V at slow and 1.70 V at fast (`stopped_hold` bench, read from 1.5 to 2 us), against the 1.5 V rating. Three attempts were made on the row before the watchdog.
 
 1. The clock shifter got a reference gate that outvotes both clock inputs when both are low, so a clock driver that stops low leaves the switch in track. The `stopped_low` row reads 1.08 to 1.20 V, but a clock stopped in hold is unchanged.
 2. A pMOS pull-up on each hold node (in th_outbuf, a 1 um by 1 um mirror from NB sized for about 2.5 uA) outweighs the base current. The stopped hold read 1.16 V at tt, but the hold nodes then rose until the output followers saturated (base-collector 0.72 V forward), Q5's base-emitter junction stood 1.72 V reverse and Q7 reached 1.93 V (`signoff sim` of stopped_hold at tt on a copy of the cells). Not kept.
 3. A catch clamp on each hold node, an sg13_hv_nmos follower from VCC whose gate sits at 0.645 VCC on an rppd divider, set to hold H above about VCC - 1.85 V. At the slow corner the stopped hold fell from 1.97 V to 1.77 V and the record was unchanged (SFDR 72.04 dB), from `signoff sim` of stopped_hold and record on a copy of the cells with the extracted core. Not kept, because it does not reach 1.5 V.
 
-Q5 stays under 1.5 V only while the hold node stays above the crest of node A less 1.5 V, which is VCC - 1.85 V. In normal operation the hold node comes down to A's trough less Q5's Vbe, VCC - 1.82 V at 3.1 V and -40 C. A clamp must therefore act within 30 mV of the lowest normal hold level, and a pull-up only moves the stress elsewhere. The row stays open at its best figure, and the datasheet makes a clock that never rests in hold a rule of use.
+Q5 stays under 1.5 V only while the hold node stays above the crest of node A less 1.5 V, which is VCC - 1.85 V. In normal operation the hold node comes down to A's trough less Q5's Vbe, VCC - 1.82 V at 3.1 V and -40 C. A clamp must therefore act within 30 mV of the lowest normal hold level, and a pull-up only moves the stress elsewhere.
+
+The fix is a watchdog in th_clkshift that returns the switch to track when a hold lasts too long. A 10 uA PB current charges a 74 fF cap_cmim while CLK is low, and CLK discharges it. A comparator trips when the ramp passes 1.2 V, a PB current in a 59.8 kohm rppd, so the firing time goes with one rppd and one cap_cmim and moves by 13 to 15 % either side of tt over the corners. The comparator then drives 80 uA into the gate of a steering device XMWX, which carries the CLKB side's current from CB into DA. DA falls and DB rises as in track, while the pair's tail node TC stays where it is. A pMOS clamp from VCG holds that gate about 0.3 V under VCC, which keeps CB near 1.2 V and the thin-oxide pair's drain-source voltage under 0.8 V. The next CLK high resets the ramp and the gate. The comparator's tail runs through a device on WDEN, so WDEN low disables the watchdog, and the feedthrough benches and the model's hold runs hold it low.
+
+## Watchdog that moved the tail node
+
+The first cut of the watchdog forced track with a fourth gate beside the reference gate, an sg13_hv_nmos from DA to TC whose gate was clamped to steer the tail away from the CLKB side. It needed its drain on DA, because CA sits at 0.40 V in track at the slow corner, under the TC level that cuts the CLKB device off. It fired in 10.5 to 13.5 ns, but it lifted TC by about 0.65 V. NB, the gate line of that tail and of every other sink, rose by about 4 mV while TC was up and was still 2 mV off its level in the first hold after the clock restarted, and the first sample came out 1.0 mV away from the sample taken at the stop, against +0.3 mV for a 40 ns hold with the watchdog off and -0.4 mV for the clock stopped in track for 40 ns (a whole-IP deck on a copy of the cells, schematic core, tt). Steering CB's current into DA instead leaves TC in place, and the same deck read -0.6 mV at tt, -0.7 mV at slow and -0.4 mV at fast.
 
 ## Crossings of the ranges
 
