@@ -29,30 +29,30 @@ Each hold node is coupled to the opposite side's node A through six strings of f
 
 ## Results
 
-The figures come from runs of the circuit of this commit: feedthrough, acquisition, the record, power, droop, Vce, the stopped clock and the watchdog from `make corners` (`doc/results/corners.md`), the pedestal and the feedthrough under mismatch from `make mc` (30 fixed-seed samples at each corner, all of which ran), the core alone from `make core`, the model from `make model`, and the reference and the record near Nyquist from the `signoff run` of a clean clone's CI (its table is `build/signoff/shroudhold/spec/table.md`). The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). Rows marked met on figures from CI were met there. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
+The figures come from runs of the circuit of this commit: feedthrough, acquisition, the record, power, droop, Vce, the stopped clock and the watchdog from `make corners` (`doc/results/corners.md`), the pedestal and the feedthrough under mismatch from `make mc` (30 fixed-seed samples at each corner, all of which ran), the core alone from `signoff sim signoff/th_core.toml core_feedthrough --corner tt,slow,fast`, the replica mid-nodes from `make core`, the model from `make model`, and the reference and the record near Nyquist from the `signoff run` of a clean clone's CI (its table is `build/signoff/shroudhold/spec/table.md`). The whole IP runs with the extracted th_core and the other blocks as schematics with estimated wire loads ("extracted" below). Rows marked met on figures from CI were met there. Corners: tt (3.3 V, 27 C), slow (ss, wcs passives and HBTs, 3.1 V, -40 C), fast (ff, bcs, 3.5 V, 125 C).
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| feedthrough, 47 MHz (dB) | at least 60 | 89.8 | 89.4 | 95.1 | extracted core | met |
-| acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.04 | 3.51 | 2.62 | extracted core | met |
-| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.04, 1.37 | -0.02, 1.22 | -0.06, 1.37 | extracted core | missed (mean minus 3 sigma -4.18 mV at fast), open with three attempts |
+| feedthrough, 47 MHz (dB) | at least 60 | 89.7 | 89.4 | 95.1 | extracted core | met |
+| acquisition, 1 V to 0.5 mV (ns) | at most 4 | 3.04 | 3.52 | 2.62 | extracted core | met |
+| pedestal, mean and sigma (mV) | mean ± 3 sigma within ±2 | -0.27, 1.35 | -0.22, 1.22 | -0.26, 1.39 | extracted core | missed (mean minus 3 sigma -4.44 mV at fast), open with three attempts |
 | SFDR, 10.9375 MHz (dB) | at least 60 | 66.0 | 71.9 | 63.8 | extracted core | met |
-| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.13 / 0.57 | 0.23 / 0.65 | 0.10 / 0.51 | extracted core | met |
+| droop, 5 ns (mV), -40 C / 125 C | at most 1 | 0.13 / 0.57 | 0.22 / 0.64 | 0.10 / 0.51 | extracted core | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.25 / 1.29 | 1.12 / 1.12 | extracted core | met |
-| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | extracted core | met |
-| SNDR of the record (dB) | at least 56 | 65.9 | 71.7 | 63.6 | extracted core | met (sampling_tt, sampling) |
+| power (mW) | at most 70 at tt | 55.7 | 46.5 | 66.0 | extracted core | met |
+| SNDR of the record (dB) | at least 56 | 66.0 | 71.7 | 63.6 | extracted core | met (sampling_tt, sampling) |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic, CI's signoff run | met |
 | reference start-up, loaded by the landed fan-out (us) | at most 2 | 0.075 | 0.153 | 0.105 | schematic, CI's signoff run | met |
-| core alone, feedthrough (dB) | at least 60 | 89.7 | 89.5 | 95.7 | extracted core | met |
-| model feedthrough error (dB) | at most 3 | 0.28 | 0.46 | 0.71 | model against extracted, make model | met |
-| stretch: feedthrough (dB) | at least 70 | 89.8 | 89.4 | 95.1 | extracted core | met |
+| core alone, feedthrough (dB) | at least 60 | 89.6 | 89.4 | 95.8 | extracted core | met |
+| model feedthrough error (dB) | at most 3 | 0.24 | 0.51 | 0.72 | model against extracted, make model | met |
+| stretch: feedthrough (dB) | at least 70 | 89.7 | 89.4 | 95.1 | extracted core | met |
 | stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 61.9 | 60.9 | 60.9 | extracted core, CI's signoff run | met |
 
 The project adds rows of its own:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| gain of the record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | met |
+| gain of the record (V/V) | 0.9 to 1.1 | 1.013 | 1.030 | 0.989 | met |
 | reference I·rppd spread, -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | met |
 | Vce after the clock stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | met |
@@ -65,15 +65,15 @@ The drawn core measures 145.6 by 272.1 um (39,615 um2). signoff's DRC finds no e
 
 ![th_core layout, drawn by layout/th_core.py](doc/th_core_layout.png)
 
-One row of the specification is not met. The pedestal stands open in `signoff/pending` after three recorded attempts with its best figure, and the locked limits mark it out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present core the 30 samples a corner give a sigma of 1.22 to 1.37 mV, against 1.07 to 1.16 mV on the core before the replica array was redrawn.
+One row of the specification is not met. The pedestal stands open in `signoff/pending` after three recorded attempts with its best figure, and the locked limits mark it out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present circuit the 30 samples a corner give a sigma of 1.22 to 1.39 mV, against 1.07 to 1.16 mV on the core before the replica array was redrawn. The watchdog's instances come before the core in the netlist and change the draws of every later instance, so its samples differ from those of the run before it (sigma 1.22 to 1.37 mV, mean minus 3 sigma -4.18 mV), while the nominal pedestal stayed within 3 uV. The design notes give the budget and the attempts.
 
-A clock that rests in hold used to let the hold nodes droop until Q5 stood off up to 1.97 V. The clock shifter now holds a watchdog, which returns the switch to track 10.3 to 13.6 ns after the falling CLK edge of a hold that does not end, and releases it at the next CLK high. Q5 then stays under 1.44 V from the hold edge on, with the sample taken at the trough of node A and a full-scale 47 MHz input still running, and the first sample after the clock restarts lies within 0.8 mV of the sample taken at the stop. The static input WDEN enables the watchdog and is tied to VCC in use. The feedthrough benches hold it low, because their 42.6 ns hold outlasts the watchdog, and every other bench holds it high. The design notes give the budgets and the attempts. The record bench also prints the held output's delay (0.24 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+A clock that rests in hold used to let the hold nodes droop until Q5 stood off up to 1.97 V. The clock shifter now holds a watchdog, which returns the switch to track 10.3 to 13.6 ns after the falling CLK edge of a hold that does not end, and releases it at the next CLK high. Q5 then stays under 1.44 V from the hold edge on, with the sample taken at the trough of node A and a full-scale 47 MHz input still running, and the first sample after the clock restarts lies within 0.8 mV of the sample taken at the stop. The static input WDEN enables the watchdog and is tied to VCC in use. The feedthrough benches hold it low, because their 42.6 ns hold outlasts the watchdog, and every other bench holds it high. The record bench also prints the held output's delay (0.23 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
 
-The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.71 dB at every corner (`make model`), after a full-scale block run of the core joined its small-signal couplings (design notes). Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
+The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.72 dB at every corner (`make model`), after a full-scale block run of the core joined its small-signal couplings (design notes). Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
-`make tracking` compares the replica strings with one fixed cap_cmim a side, nulled at tt and 27 C on a patched copy of the schematic core. Over tt at -40, 27 and 125 C and the slow and fast corners, the strings read 77.5 to 95.1 dB (extracted core) and the fixed capacitor 64.1 to 73.3 dB. The fixed capacitor holds its null over temperature but drifts by about ±560 ppm in phase over the process corners of this kit, and it keeps about 220 ppm of quadrature. Under mismatch, the 30 fixed-seed samples of `make mc` at each corner (extracted core) read means of 75.1, 75.6 and 76.0 dB and worsts of 64.5, 64.1 and 65.0 dB at tt, slow and fast. Every sample gave a figure, none lies under 60 dB, and one a corner lies under 65 dB.
+`make tracking` compares the replica strings with one fixed cap_cmim a side, nulled at tt and 27 C on a patched copy of the schematic core. Over tt at -40, 27 and 125 C and the slow and fast corners, the strings read 77.5 to 95.1 dB (extracted core) and the fixed capacitor 64.1 to 73.3 dB. The fixed capacitor holds its null over temperature but drifts by about ±560 ppm in phase over the process corners of this kit, and it keeps about 220 ppm of quadrature. These runs were made before the watchdog was added, and the feedthrough bench holds it off. Under mismatch, the 30 fixed-seed samples of `make mc` at each corner (extracted core) read means of 77.2, 77.8 and 79.6 dB and worsts of 66.0, 65.0 and 67.6 dB at tt, slow and fast. Every sample gave a figure, none lies under 60 dB, and one (at slow) lies under 65 dB.
 
-The single-block runs at five crossings of the ranges (slow transistors cold at 3.5 V and hot at 3.1 V, fast transistors hot at 3.1 V, and fast or slow passives against the other transistors at 27 C and 3.3 V) met every figure on the present core, where the core alone's feedthrough reads 71.0 to 83.6 dB. `make crossings` records them in `doc/crossings.md`.
+The single-block runs at five crossings of the ranges (slow transistors cold at 3.5 V and hot at 3.1 V, fast transistors hot at 3.1 V, and fast or slow passives against the other transistors at 27 C and 3.3 V) met every figure on the core before the watchdog was added, where the core alone's feedthrough reads 71.0 to 83.6 dB. `make crossings` records them in `doc/crossings.md`, and it was not rerun with the watchdog.
 
 ## Planted faults
 

@@ -19,9 +19,9 @@ The input buffer presents the bases of its input pair, and you can drive it from
 
 ## Using the track-and-hold
 
-The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge (3.51 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.18 to 0.29 ns (`make corners`). The reference starts by itself within 0.16 us after the supply is up.
+The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.6 ns of the rising CLK edge (3.52 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.18 to 0.28 ns (`make corners`). The reference starts by itself within 0.16 us after the supply is up.
 
-A held value cannot be kept indefinitely. The hold nodes droop by the output followers' base current, and a long enough hold would take the switch device Q5 past the 1.5 V rating of npn13G2. The clock shifter therefore holds a watchdog. When CLK stays low for longer than its firing time, it puts the switch back into track, and the next CLK high releases it, so the first hold after a restart is a normal one.
+A held value cannot be kept indefinitely. The hold nodes droop by the output followers' base current, and a long enough hold would take the switch device Q5 past the 1.5 V rating of npn13G2. The clock shifter therefore holds a watchdog. When CLK stays low for longer than its firing time, it puts the switch back into track, and the next CLK high releases it, so the first hold after a restart is a normal one. The figures below come from `make corners` (extracted core); the first sample is read with a full-scale input held at a fixed level.
 
 | watchdog figure | tt | slow | fast |
 |---|---|---|---|
@@ -29,7 +29,7 @@ A held value cannot be kept indefinitely. The hold nodes droop by the output fol
 | largest npn13G2 Vce from the hold edge, clock stopped in hold with a full-scale 47 MHz input (V) | 1.44 | 1.41 | 1.36 |
 | first sample after a 40 ns stop, against the sample taken at the stop (mV) | -0.65 | -0.76 | -0.50 |
 
-Every hold shorter than the shortest firing time, 10.3 ns at the fast corner, is kept, so with a 50 % duty cycle you must clock the IP at 48.4 MS/s or faster, and 50 MS/s leaves a small margin. The project's own row holds the firing time to at least 7.5 ns at every corner. A clock driver that stops with both inputs low is also safe, because the clock shifter then selects track. WDEN enables the watchdog and must be tied to VCC in use. The feedthrough testbenches hold WDEN low, because their 42.6 ns hold would otherwise end in track, and a normal 5 ns hold never reaches the watchdog, so the switch they measure is the switch in use. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
+Every hold shorter than the shortest firing time, 10.3 ns at the fast corner, is kept, so with a 50 % duty cycle you must clock the IP at 48.4 MS/s or faster, and 50 MS/s leaves a small margin. The sign-off holds the firing time to at least 7.5 ns, one and a half normal holds, at every corner. A clock driver that stops with both inputs low is also safe, because the clock shifter then selects track. WDEN enables the watchdog and must be tied to VCC in use. The feedthrough testbenches hold WDEN low, because their 42.6 ns hold would otherwise end in track, and a normal 5 ns hold never reaches the watchdog, so the switch they measure is the switch in use. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.73 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
 
 The differential pedestal (hold step) is a fixed offset on each die, set mostly by device mismatch. It is not trimmed inside the IP, so you must remove it with the converter's own offset calibration.
 
@@ -53,15 +53,17 @@ The strings stay between 77.5 dB (tt, 125 C) and 95.1 dB (fast), with their in-p
 
 ![feedthrough over temperature and process, strings and fixed capacitor](plots/tracking.png)
 
+The `make tracking` runs above were made before the clock shifter gained its watchdog, which the feedthrough bench holds off. With the watchdog in place, `make corners` reads 89.7, 89.4 and 95.1 dB at tt, slow and fast, within 0.1 dB of the strings' figures in the table.
+
 Under mismatch the in-phase part moves with the area draws of the Q5 units and the replica junctions, while the quadrature part stays small. `make mc` runs the whole IP's feedthrough bench over the same 30 fixed-seed samples as the pedestal at each corner (extracted core, `doc/results/mc.md`). Every sample gave a figure.
 
 | corner | mean (dB) | sigma (dB) | worst (dB) | under 60 dB | under 65 dB | in-phase, mean ± sigma (ppm) | quadrature, mean ± sigma (ppm) |
 |---|---|---|---|---|---|---|---|
-| tt | 75.1 | 6.0 | 64.5 | 0 | 1 | +74 ± 251 | -51 ± 32 |
-| slow | 75.6 | 7.6 | 64.1 | 0 | 1 | +76 ± 274 | -1 ± 24 |
-| fast | 76.0 | 6.0 | 65.0 | 0 | 1 | +93 ± 224 | -18 ± 35 |
+| tt | 77.2 | 6.3 | 66.0 | 0 | 0 | -75 ± 193 | -38 ± 31 |
+| slow | 77.8 | 8.1 | 65.0 | 0 | 1 | -87 ± 213 | +12 ± 22 |
+| fast | 79.6 | 8.2 | 67.6 | 0 | 0 | -39 ± 171 | -5 ± 35 |
 
-No sample lies under 60 dB at any corner, and the worst at each corner is the same draw (sample 22). On the core before the replica array was redrawn, the same bench read a worst of 63.5, 58.9 and 60.8 dB at tt, slow and fast.
+No sample lies under 60 dB at any corner, and the worst at each corner is the same draw (sample 24). On the core before the replica array was redrawn, the same bench read a worst of 63.5, 58.9 and 60.8 dB at tt, slow and fast.
 
 ![feedthrough over 30 mismatch samples a corner, extracted core](plots/feedthrough_mc.png)
 
@@ -77,7 +79,7 @@ A hold much longer than a clock period behaves differently. The replica strings 
 | th_core | switch followers Q5, steering pairs, 1 pF holds and replica strings (drawn) |
 | th_outbuf | emitter followers on sg13_hv_nmos sinks |
 
-The whole IP draws 55.4 mW at 3.3 V and 27 C.
+The whole IP draws 55.7 mW at 3.3 V and 27 C.
 
 ## Specification and results
 
@@ -85,26 +87,26 @@ Each figure is labelled by its source: "extracted" means the whole IP with th_co
 
 | row | limit | tt | slow | fast | worst | source, run | status |
 |---|---|---|---|---|---|---|---|
-| feedthrough at 47 MHz (dB) | at least 60 | 89.8 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
-| acquisition, 1 V step to 0.5 mV (ns) | at most 4 | 3.04 | 3.51 | 2.62 | 3.51 at slow | extracted, make corners | met |
-| pedestal, mean ± 3 sigma (mV) | within ±2 | -0.04 ± 4.10 | -0.02 ± 3.65 | -0.06 ± 4.12 | -4.18 at fast | extracted, make mc (30 samples a corner) | missed |
+| feedthrough at 47 MHz (dB) | at least 60 | 89.7 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
+| acquisition, 1 V step to 0.5 mV (ns) | at most 4 | 3.04 | 3.52 | 2.62 | 3.52 at slow | extracted, make corners | met |
+| pedestal, mean ± 3 sigma (mV) | within ±2 | -0.27 ± 4.04 | -0.22 ± 3.67 | -0.26 ± 4.18 | -4.44 at fast | extracted, make mc (30 samples a corner) | missed |
 | SFDR, 10.9375 MHz, 64 samples (dB) | at least 60 | 66.0 | 71.9 | 63.8 | 63.8 at fast | extracted, make corners | met |
-| droop over 5 ns, -40 C / 125 C (mV) | at most 1 | 0.13 / 0.57 | 0.23 / 0.65 | 0.10 / 0.51 | 0.65 at slow, 125 C | extracted, make corners | met |
+| droop over 5 ns, -40 C / 125 C (mV) | at most 1 | 0.13 / 0.57 | 0.22 / 0.64 | 0.10 / 0.51 | 0.64 at slow, 125 C | extracted, make corners | met |
 | npn13G2 Vce, 3.1 V / 3.5 V (V) | at most 1.5 | 1.19 / 1.23 | 1.25 / 1.29 | 1.12 / 1.12 | 1.29 at slow, 3.5 V | extracted, make corners | met |
-| power (mW) | at most 70 at tt | 55.4 | 46.3 | 65.8 | 55.4 at tt | extracted, make corners | met |
-| SNDR, 10.9375 MHz, 64 samples (dB) | at least 56 | 65.9 | 71.7 | 63.6 | 63.6 at fast | extracted, make corners | met |
+| power (mW) | at most 70 at tt | 55.7 | 46.5 | 66.0 | 55.7 at tt | extracted, make corners | met |
+| SNDR, 10.9375 MHz, 64 samples (dB) | at least 56 | 66.0 | 71.7 | 63.6 | 63.6 at fast | extracted, make corners | met |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | 8.84 at fast | schematic, signoff run | met |
 | reference start-up, loaded by the landed fan-out (us) | at most 2 | 0.075 | 0.153 | 0.105 | 0.153 at slow | schematic, signoff run | met |
-| core alone, feedthrough at 47 MHz (dB) | at least 60 | 89.7 | 89.5 | 95.7 | 89.5 at slow | extracted core alone, signoff run of th_core in make core | met |
-| model against transistors, feedthrough (dB) | at most 3 | 0.28 | 0.46 | 0.71 | 0.71 at fast | model and extracted, make model | met |
-| stretch: feedthrough at 47 MHz (dB) | at least 70 | 89.8 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
+| core alone, feedthrough at 47 MHz (dB) | at least 60 | 89.6 | 89.4 | 95.8 | 89.4 at slow | extracted core alone, signoff sim of core_feedthrough | met |
+| model against transistors, feedthrough (dB) | at most 3 | 0.24 | 0.51 | 0.72 | 0.72 at fast | model and extracted, make model | met |
+| stretch: feedthrough at 47 MHz (dB) | at least 70 | 89.7 | 89.4 | 95.1 | 89.4 at slow | extracted, make corners | met |
 | stretch: SFDR at 48.4375 MHz (dB) | at least 60 | 61.9 | 60.9 | 60.9 | 60.9 | extracted, signoff run in CI | met |
 
 The project adds rows of its own:
 
 | row | limit | tt | slow | fast | source, run | status |
 |---|---|---|---|---|---|---|
-| gain of the held record (V/V) | 0.9 to 1.1 | 1.012 | 1.029 | 0.989 | extracted, make corners | met |
+| gain of the held record (V/V) | 0.9 to 1.1 | 1.013 | 1.030 | 0.989 | extracted, make corners | met |
 | reference current times rppd, spread from -40 to 125 C (%) | at most 10 | 0.08 | 0.56 | 0.56 | schematic, signoff run | met |
 | off Q5 and Q7 reverse bias in hold (V) | at least 0 | 0.18 | 0.16 | 0.09 | extracted, make corners | met |
 | Vce after the clock driver stops with both inputs low (V) | at most 1.5 | 1.16 | 1.20 | 1.08 | extracted, make corners | met |
@@ -144,11 +146,11 @@ The model's feedthrough against the transistors at 47 MHz (the model bench of `m
 
 | corner | model (dB) | transistors, extracted (dB) | difference (dB) |
 |---|---|---|---|
-| tt | 89.51 | 89.79 | 0.28 |
-| slow | 88.96 | 89.42 | 0.46 |
-| fast | 95.76 | 95.05 | 0.71 |
+| tt | 89.47 | 89.71 | 0.24 |
+| slow | 88.90 | 89.40 | 0.51 |
+| fast | 95.86 | 95.15 | 0.72 |
 
-The model also predicts a pedestal sigma of 0.86, 0.87 and 1.11 mV at tt, slow and fast from the junction charge of the Q5 and Q7 units alone, against 1.22 to 1.37 mV over the mismatch samples, and a droop of 0.24 to 0.28 mV at the corner's own temperature.
+The model also predicts a pedestal sigma of 0.86, 0.87 and 1.11 mV at tt, slow and fast from the junction charge of the Q5 and Q7 units alone, against 1.22 to 1.39 mV over the mismatch samples, and a droop of 0.24 to 0.28 mV at the corner's own temperature.
 
 The plots in this section and under the transistor waveforms are drawn by `make datasheet` from the runs of `make corners`, `make mc` and `make model` named above.
 
@@ -158,7 +160,7 @@ The plots in this section and under the transistor waveforms are drawn by `make 
 
 ![spectrum of the model's 4096-sample record at tt](plots/model_spectrum.png)
 
-The model's feedthrough agrees with the transistors within 0.71 dB at every corner. At a null near 30 ppm of Q5's coupling the small-signal couplings alone miss the junctions' change over the 1 Vpp swing, so the model adds a full-scale block run of the core at the tone (design notes). Its SFDR reads higher than the 64-sample transistor records (70.8 against 66.0 dB at tt, and 71.5 against 61.9 dB near Nyquist) because it leaves out the dynamic and thermal distortion of the switch and the output followers, so treat the model's SFDR as an upper bound. Its SNDR is set by the sampled noise, which the transistor records do not contain.
+The model's feedthrough agrees with the transistors within 0.72 dB at every corner. At a null near 30 ppm of Q5's coupling the small-signal couplings alone miss the junctions' change over the 1 Vpp swing, so the model adds a full-scale block run of the core at the tone (design notes). Its SFDR reads higher than the 64-sample transistor records (70.8 against 66.0 dB at tt, and 71.5 against 61.9 dB near Nyquist) because it leaves out the dynamic and thermal distortion of the switch and the output followers, so treat the model's SFDR as an upper bound. Its SNDR is set by the sampled noise, which the transistor records do not contain.
 
 ## Transistor waveforms
 
@@ -176,4 +178,4 @@ The switch core th_core is drawn by `layout/th_core.py` and measures 145.6 by 27
 
 ## What is not met
 
-The pedestal misses its limit. Mean minus 3 sigma reaches -4.18 mV against ±2 mV, with a sigma of 1.22 to 1.37 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core). The four units that acquisition needs set a floor of 0.93 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.
+The pedestal misses its limit. Mean minus 3 sigma reaches -4.44 mV against ±2 mV, with a sigma of 1.22 to 1.39 mV over 30 mismatch samples. The kit draws every npn13G2 instance's emitter area with a 10 % sigma, and each of the four Q5 units a side moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core). The four units that acquisition needs set a floor of 0.93 mV of sigma before anything else. On each die the pedestal is a fixed offset, so the converter's offset calibration can remove it, but the row judges it before trim.

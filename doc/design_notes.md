@@ -161,7 +161,7 @@ In the first 30-sample feedthrough run at slow, one sample read the SAMP sink's 
 
 ## Pedestal mismatch
 
-On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. `make pedestal-budget` on the present core accounts for 1.16 mV of it at tt (below), so about 0.7 mV in root sum of squares is not traced to a device group. R_X, new on this core, has no group in the budget.
+On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. With the watchdog in th_clkshift, whose instances come before the core in the netlist and so change the draws of every later instance, the same run reads sigmas of 1.35, 1.22 and 1.39 mV and means of -0.27, -0.22 and -0.26 mV, so mean minus 3 sigma reaches -4.44 mV at fast, while the nominal pedestal at tt moved by 3 uV. `make pedestal-budget` on the present core accounts for 1.16 mV of it at tt (below), so about 0.7 mV in root sum of squares is not traced to a device group. R_X, new on this core, has no group in the budget.
 
 The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. `make pedestal-budget` perturbs one device group at a time by the kit's own mismatch sigma (tt, schematic core) and gives this budget for the present core:
 
@@ -204,6 +204,8 @@ Before the watchdog, with the clock stopped in hold (CLK low, CLKB high) the hol
 Q5 stays under 1.5 V only while the hold node stays above the crest of node A less 1.5 V, which is VCC - 1.85 V. In normal operation the hold node comes down to A's trough less Q5's Vbe, VCC - 1.82 V at 3.1 V and -40 C. A clamp must therefore act within 30 mV of the lowest normal hold level, and a pull-up only moves the stress elsewhere.
 
 The fix is a watchdog in th_clkshift that returns the switch to track when a hold lasts too long. A 10 uA PB current charges a 74 fF cap_cmim while CLK is low, and CLK discharges it. A comparator trips when the ramp passes 1.2 V, a PB current in a 59.8 kohm rppd, so the firing time goes with one rppd and one cap_cmim and moves by 13 to 15 % either side of tt over the corners. The comparator then drives 80 uA into the gate of a steering device XMWX, which carries the CLKB side's current from CB into DA. DA falls and DB rises as in track, while the pair's tail node TC stays where it is. A pMOS clamp from VCG holds that gate about 0.3 V under VCC, which keeps CB near 1.2 V and the thin-oxide pair's drain-source voltage under 0.8 V. The next CLK high resets the ramp and the gate. The comparator's tail runs through a device on WDEN, so WDEN low disables the watchdog, and the feedthrough benches and the model's hold runs hold it low.
+
+In `make corners` (extracted core) the watchdog fires 11.8, 13.6 and 10.3 ns after the falling CLK edge at tt, slow and fast, and Q5 stays at or under 1.44 V from the hold edge on with the sample at A's trough and the 47 MHz input running, so the `stopped_hold` row is met. The sampling rows moved little against the same run without it: acquisition by at most 2 ps, SFDR by at most 0.07 dB, droop by at most 8 uV, and power up by 0.18 to 0.26 mW, the watchdog's own bias currents.
 
 ## Watchdog that moved the tail node
 
@@ -251,5 +253,7 @@ signoff reads each entry of the pedestal row's `out_of_reach` list in the locked
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
+- After a clock stopped in hold for 40 ns restarts, the first sample lies 0.50 to 0.76 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
+- The watchdog's shortest firing time, 10.3 ns at the fast corner, sets the lowest clock rate at 48.4 MS/s with a 50 % duty cycle.
 - At twice full scale the off switch junctions come 16 mV forward at the fast corner (stress bench, over-range figures). An input clamp is a known later addition.
 - On an earlier draft of the core, signoff's DRC passed a 0.20 um Metal1 space between two lines wider than 0.3 um over a 1.2 um run, where the kit's M1.e asks 0.22 um. The present layout does not reproduce it, so nothing stands open under it. The layout script's own figure reads 0.325 um on Metal1 (inside the kit's npn13G2v cell) and at least 0.50 um on Metal2 to 5.

@@ -12,12 +12,12 @@ The command exited with status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| model feedthrough minus transistor feedthrough, magnitude, at the same corner | at most 3 | 0.70895 | dB | fast | 0.27511 | 0.70895 | met on the schematic |
+| model feedthrough minus transistor feedthrough, magnitude, at the same corner | at most 3 | 0.71782 | dB | fast | 0.24097 | 0.71782 | met on the schematic |
 | model: SFDR of a 4096-sample record at 100 MS/s, 10.96 MHz full-scale input | at least 60 | 66.894 | dB | fast | 66.894 | 70.848 | met on the schematic |
 
 ## Each row at each corner
 
-- row model_feedthrough, met on the schematic: 0.708946 dB (at most 3) at fast; 3 values from 0.27511 to 0.70895
+- row model_feedthrough, met on the schematic: 0.717824 dB (at most 3) at fast; 3 values from 0.24097 to 0.71782
 - row model_sfdr, met on the schematic: 66.8935 dB (at least 60) at fast; 3 values from 66.894 to 70.848
 - Not a sign-off. Schematic of th_bias, th_clkshift, th_inbuf, th_outbuf; runs in build/signoff/shroudhold.sim.model/spec
 
@@ -25,11 +25,11 @@ Model of the track-and-hold at tt (27 C, 3.3 V)
 
 | figure | model |
 |---|---|
-| atten_db | 89.51 |
-| ped_mean_mv | -0.08726 |
+| atten_db | 89.47 |
+| ped_mean_mv | -0.08481 |
 | ped_sigma_mv | 0.8578 |
-| ped_mv | -2.661 |
-| hold_charge_fc | 72.04 |
+| ped_mv | -2.658 |
+| hold_charge_fc | 72.15 |
 | droop_mv | 0.2367 |
 | c_hold_pf | 1.324 |
 | bw_mhz | 518.9 |
@@ -58,11 +58,11 @@ Model of the track-and-hold at slow (-40 C, 3.1 V)
 
 | figure | model |
 |---|---|
-| atten_db | 88.96 |
-| ped_mean_mv | -0.08289 |
+| atten_db | 88.9 |
+| ped_mean_mv | -0.08079 |
 | ped_sigma_mv | 0.8657 |
-| ped_mv | -2.68 |
-| hold_charge_fc | 63.57 |
+| ped_mv | -2.678 |
+| hold_charge_fc | 63.7 |
 | droop_mv | 0.2496 |
 | c_hold_pf | 1.442 |
 | bw_mhz | 451.1 |
@@ -91,11 +91,11 @@ Model of the track-and-hold at fast (125 C, 3.5 V)
 
 | figure | model |
 |---|---|
-| atten_db | 95.76 |
-| ped_mean_mv | -0.08293 |
+| atten_db | 95.86 |
+| ped_mean_mv | -0.08011 |
 | ped_sigma_mv | 1.112 |
-| ped_mv | -3.418 |
-| hold_charge_fc | 84.92 |
+| ped_mv | -3.415 |
+| hold_charge_fc | 85.01 |
 | droop_mv | 0.2822 |
 | c_hold_pf | 1.209 |
 | bw_mhz | 594.1 |
@@ -125,6 +125,6 @@ Long records of 4096 samples at 100 MS/s (model)
 `signoff sim signoff/model/feedthrough_5mhz.toml feedthrough_5mhz --corner fast` exited with status 0.
 
 ```
-feedthrough_5mhz fast: atten_db=58.6, tone_out_uv=587.19, tone_in_v=0.49979, inphase_ppm=40.094, quadrature_ppm=1174.2, q5_off_margin_v=1.2349, sink_headroom_v=0.6515, vce_max_v=1.0895, vce_max_hv_v=1.5254
+feedthrough_5mhz fast: atten_db=58.599, tone_out_uv=587.28, tone_in_v=0.49979, inphase_ppm=40.612, quadrature_ppm=1174.4, q5_off_margin_v=1.2346, sink_headroom_v=0.65255, vce_max_v=1.0894, vce_max_hv_v=1.5255
 Not a sign-off. Schematic of th_bias, th_clkshift, th_inbuf, th_outbuf; runs in build/signoff/feedthrough_5mhz.sim.feedthrough_5mhz/spec
 ```
