@@ -127,7 +127,8 @@ class Runner:
                 raise MeasurementError(f"{name}_guess: no node voltage printed")
             body = circuit + "\n".join(guesses) + "\n" + body[len(circuit):]
         text = self.simulate(name, body)
-        if guess and "Transient op" in text:
+        notes = (self.directory / f"{name}.err").read_text(errors="replace")
+        if guess and "Transient op" in text + notes:
             raise MeasurementError(f"{name}: Newton's method fell back to the pseudo-transient operating point")
         return text
 
@@ -138,16 +139,16 @@ class Runner:
             f"* model block run, {name}\n\n"
             f".include {self.header}\n.include {self.netlist}\n\n{body}\n.end\n"
         )
+        notes = self.directory / f"{name}.err"
         print(f"model: running {name}", flush=True)
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=self.directory,
-            stdout=log.open("w"),
-            stderr=subprocess.STDOUT,
-        )
+        # Keep ngspice's notes apart, because a note written while stdout sits in its buffer
+        # lands inside a printed line and hides the value
+        with log.open("w") as out, notes.open("w") as err:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory, stdout=out, stderr=err)
         text = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.MULTILINE):
-            raise MeasurementError(f"{deck}: ngspice failed, see {log}")
+        both = text + notes.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*(Error|error):", both, re.MULTILINE):
+            raise MeasurementError(f"{deck}: ngspice failed, see {log} and {notes}")
         return text
 
     def read(self, name, columns, scale):

@@ -1,5 +1,8 @@
 # Block runs of the model
 
+import os
+import sys
+
 import numpy as np
 import pytest
 
@@ -108,3 +111,46 @@ def test_swing_ratio_refuses_a_clock_back_in_track():
     print("swing: a clock that rises again after the hold edge")
     with pytest.raises(MeasurementError, match="ends in track"):
         blocks.swing_ratio(swing_data(complex(1e-5, 0), ends_in_track=True))
+
+
+def fake_ngspice(folder, script):
+    """An ngspice stand-in on PATH that runs a short Python script."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir(parents=True, exist_ok=True)
+    tool.write_text(f"#!{sys.executable}\nimport sys\n{script}\n")
+    tool.chmod(0o755)
+    return f"{tool.parent}{os.pathsep}{os.environ['PATH']}"
+
+
+def runner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/libs.tech/ngspice/models/cornerHBT.lib hbt_typ\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return blocks.Runner(tmp_path / "run", header, netlist)
+
+
+def test_runner_keeps_notes_out_of_printed_values(tmp_path, monkeypatch):
+    print("model runner: a note written in the middle of a printed line leaves its value readable")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, (
+        "sys.stdout.write('a_mid_n'); sys.stdout.flush()\n"
+        "sys.stderr.write('Note: Starting dynamic gmin stepping\\n'); sys.stderr.flush()\n"
+        "sys.stdout.write(' = 2.8768696255e+00\\n')")))
+    text = runner(tmp_path).simulate("track", "* body\n")
+    assert blocks.printed(text, "a_mid_n") == pytest.approx(2.8768696255)
+
+
+def test_runner_fails_on_an_error_in_the_notes(tmp_path, monkeypatch):
+    print("model runner: an error that ngspice writes to stderr fails the run")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, (
+        "print('a_mid_n = 1.0')\nsys.stderr.write('Error: unknown subckt th_core\\n')")))
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        runner(tmp_path).simulate("track", "* body\n")
+
+
+def test_runner_sees_the_pseudo_transient_fallback_in_the_notes(tmp_path, monkeypatch):
+    print("model runner: a Newton run that fell back to the pseudo-transient is refused")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, (
+        "print('n1 = 1.0')\nsys.stderr.write('Note: Transient op started\\n')")))
+    with pytest.raises(MeasurementError, match="fell back"):
+        runner(tmp_path).run("hold_ap", "V1 v1 0 1\n.control\nop\n.endc\n", guess=blocks.QUICK)

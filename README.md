@@ -111,7 +111,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make blocks` | single-block benches at the corners |
 | `make crossings` | single-block benches at five crossings of the ranges, outside CI (`doc/crossings.md`) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 70e42ab on a clean clone with an empty HOME passed (exit 0, SIGNOFF OPEN for the whole IP with only the rows of `signoff/pending` open, SIGNOFF PASS for th_core) and took 1873 s in `make test` on 8 cores, with nothing else running: 67 s of unit tests, 1086 s in the specification check of `signoff run` on the whole IP, 513 s in its three planted faults, and 100 s and 106 s in the core's own specification check and faults. That is 73 s over the 30-minute aim. signoff starts the benches in the order of the configuration, which put the two 64-sample records last, and the model bench, which the buffer fault runs again at every corner, ran its block runs one after another. The benches are now listed longest first, and the model bench runs its block runs three at a time (2.7 minutes against 6 at tt, with the same figures). A schedule of the measured run times puts the next `make test` near 1,600 s, which has not been measured yet.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 70e42ab (before the watchdog) on a clean clone with an empty HOME passed and took 1873 s in `make test` on 8 cores with nothing else running, 73 s over the 30-minute aim. The run of commit e90dde4 (with the watchdog) failed the buffer fault, because the model bench could not read a value that an ngspice note had cut (design notes), after 1211 s in the whole IP's specification check and 396 s in its faults. signoff starts the benches in the order of the specification's rows, whatever their order in the configuration, so the two 64-sample records start last and end the check.
 
 ## Tools
 

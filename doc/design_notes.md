@@ -243,6 +243,10 @@ The same change in the pedestal bench (`tran 10p 112n 0 50p`) gave, in `signoff 
 
 A first version of the stress deck gave the stop time and the step once as ngspice variables (`set run_step = 50p`). ngspice stores such a value as the number 5E-11 and writes it back in that form, and the 3.1 V run at tt then read off_reverse 0.18337 V against 0.18341 V with the step written out in each `tran` line. The variables are now strings (`set run_step = "50p"`), and the run at tt gives every figure of the written-out deck again, at both supplies.
 
+## Model runs read a value cut by a note
+
+In CI's run of the buffer fault, the model bench failed at the fast corner with "ngspice printed no a_mid_n", although ngspice had printed it. The model's runner sent ngspice's stdout and stderr into one log. stdout is buffered, so a note of the next analysis ("Starting dynamic gmin stepping") reached the file between "a_mid_n" and " = 2.877", and the value could not be read. Which line is cut depends on the byte count of the output before it, so the watchdog's added branch current moved it onto a printed value. The runner now writes stderr to a file of its own and checks both files for errors and for the pseudo-transient fallback.
+
 ## Open items
 
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
