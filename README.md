@@ -111,7 +111,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make blocks` | single-block benches at the corners |
 | `make crossings` | single-block benches at five crossings of the ranges, outside CI (`doc/crossings.md`) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 70e42ab (before the watchdog) on a clean clone with an empty HOME passed and took 1873 s in `make test` on 8 cores with nothing else running, 73 s over the 30-minute aim. The run of commit e90dde4 (with the watchdog) failed the buffer fault, because the model bench could not read a value that an ngspice note had cut (design notes), after 1211 s in the whole IP's specification check and 396 s in its faults. signoff starts the benches in the order of the specification's rows, whatever their order in the configuration, so the two 64-sample records start last and end the check.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 32742c7 (the circuit of this commit, with the watchdog) on a clean clone with an empty HOME passed (exit 0, SIGNOFF OPEN for the whole IP with only the pedestal of `signoff/pending` open, SIGNOFF PASS for th_core) and took 2183 s in `make test` on 8 cores with nothing else running: 63 s of unit tests, 1279 s in the specification check of `signoff run` on the whole IP, 542 s in its three planted faults, and 132 s and 156 s in the core's own specification check and faults. That is 383 s over the 30-minute aim. The same check of commit 70e42ab, before the watchdog, took 1873 s. signoff starts the benches in the order of the specification's rows, whatever their order in the configuration, so the two 64-sample records start last and end the whole IP's check, and the collector fault reruns the stress bench at six supply and corner points two at a time. The model bench now runs its block runs three at a time (2.7 against 6 minutes at tt), which shortened the buffer fault but loads the machine while the records run. The time has not been brought back under the aim; the records' saved waveforms (290 MB a run) and the stress bench's step are the next places to look.
 
 ## Tools
 
