@@ -67,7 +67,7 @@ The drawn core measures 145.6 by 272.1 um (39,615 um2). signoff's DRC finds no e
 
 One row of the specification is not met. The pedestal stands open in `signoff/pending` after three recorded attempts with its best figure, and the locked limits mark it out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present circuit the 30 samples a corner give a sigma of 1.22 to 1.39 mV, against 1.07 to 1.16 mV on the core before the replica array was redrawn. The watchdog's instances come before the core in the netlist and change the draws of every later instance, so its samples differ from those of the run before it (sigma 1.22 to 1.37 mV, mean minus 3 sigma -4.18 mV), while the nominal pedestal stayed within 3 uV. The design notes give the budget and the attempts.
 
-A clock that rests in hold used to let the hold nodes droop until Q5 stood off up to 1.97 V. The clock shifter now holds a watchdog, which returns the switch to track 10.3 to 13.6 ns after the falling CLK edge of a hold that does not end, and releases it at the next CLK high. Q5 then stays under 1.44 V from the hold edge on, with the sample taken at the trough of node A and a full-scale 47 MHz input still running, and the first sample after the clock restarts lies within 0.8 mV of the sample taken at the stop. The static input WDEN enables the watchdog and is tied to VCC in use. The feedthrough benches hold it low, because their 42.6 ns hold outlasts the watchdog, and every other bench holds it high. The record bench also prints the held output's delay (0.23 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
+A clock that rests in hold used to let the hold nodes droop until Q5 stood off up to 1.97 V. The clock shifter now holds a watchdog (figures from `make corners`, extracted core), which returns the switch to track 10.3 to 13.6 ns after the falling CLK edge of a hold that does not end, and releases it at the next CLK high. Q5 then stays under 1.44 V from the hold edge on, with the sample taken at the trough of node A and a full-scale 47 MHz input still running, and the first sample after the clock restarts lies within 0.8 mV of the sample taken at the stop. The static input WDEN enables the watchdog and is tied to VCC in use. The feedthrough benches hold it low, because their 42.6 ns hold outlasts the watchdog, and every other bench holds it high. The record bench also prints the held output's delay (0.23 ns at tt). The stress bench prints the twice-full-scale case as figures of its own: the largest npn13G2 Vce reaches 1.73 V at the slow corner, and at the fast corner the off switch junctions come 16 mV forward.
 
 The Python model (`shroudhold/model.py`) is fitted by the `model` bench to block runs of th_inbuf, th_core and th_outbuf at the corner it is called for, and the same bench runs the whole IP's feedthrough on transistors beside it. Its feedthrough agrees with the extracted transistors within 0.72 dB at every corner (`make model`), after a full-scale block run of the core joined its small-signal couplings (design notes). Over records of 4096 samples it gives an SFDR of 66.8 to 71.8 dB and an SNDR of 59.7 to 62.6 dB from 1.5 to 48.4 MHz, where the SNDR includes the sampled noise. Those are model figures, and the model leaves out the switch's dynamic distortion, so its SFDR is an upper bound. The sampled noise is a `.noise` estimate (the `noise` bench): 295, 261 and 338 uV rms differential at tt, slow and fast, of which kT/C is 91, 76 and 110 uV.
 
@@ -111,7 +111,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make blocks` | single-block benches at the corners |
 | `make crossings` | single-block benches at five crossings of the ranges, outside CI (`doc/crossings.md`) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 32742c7 (the circuit of this commit, with the watchdog) on a clean clone with an empty HOME passed (exit 0, SIGNOFF OPEN for the whole IP with only the pedestal of `signoff/pending` open, SIGNOFF PASS for th_core) and took 2183 s in `make test` on 8 cores with nothing else running: 63 s of unit tests, 1279 s in the specification check of `signoff run` on the whole IP, 542 s in its three planted faults, and 132 s and 156 s in the core's own specification check and faults. That is 383 s over the 30-minute aim. The same check of commit 70e42ab, before the watchdog, took 1873 s. signoff starts the benches in the order of the specification's rows, whatever their order in the configuration, so the two 64-sample records start last and end the whole IP's check, and the collector fault reruns the stress bench at six supply and corner points two at a time. The model bench now runs its block runs three at a time (2.7 against 6 minutes at tt), which shortened the buffer fault but loads the machine while the records run. The time has not been brought back under the aim; the records' saved waveforms (290 MB a run) and the stress bench's step are the next places to look.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 32742c7 (the circuit of this commit, with the watchdog) on a clean clone with an empty HOME passed (exit 0, SIGNOFF OPEN for the whole IP with only the pedestal of `signoff/pending` open, SIGNOFF PASS for th_core) and took 2183 s in `make test` on 8 cores with nothing else running: 63 s of unit tests, 1279 s in the specification check of `signoff run` on the whole IP, 542 s in its three planted faults, and 132 s and 156 s in the core's own specification check and faults. That is 383 s over the 30-minute aim. The commits after 32742c7 change only the README and the design notes, and `.ci/run` was not run again on them. The same check of commit 70e42ab, before the watchdog, took 1873 s. signoff starts the benches in the order of the specification's rows, whatever their order in the configuration, so the two 64-sample records start last and end the whole IP's check, and the collector fault reruns the stress bench at six supply and corner points two at a time. The model bench now runs its block runs three at a time (2.7 against 6 minutes at tt), which shortened the buffer fault but loads the machine while the records run. The time has not been brought back under the aim; the records' saved waveforms (290 MB a run) and the stress bench's step are the next places to look.
 
 ## Tools
 

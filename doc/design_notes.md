@@ -247,6 +247,14 @@ A first version of the stress deck gave the stop time and the step once as ngspi
 
 In CI's run of the buffer fault, the model bench failed at the fast corner with "ngspice printed no a_mid_n", although ngspice had printed it. The model's runner sent ngspice's stdout and stderr into one log. stdout is buffered, so a note of the next analysis ("Starting dynamic gmin stepping") reached the file between "a_mid_n" and " = 2.877", and the value could not be read. Which line is cut depends on the byte count of the output before it, so the watchdog's added branch current moved it onto a printed value. The runner now writes stderr to a file of its own and checks both files for errors and for the pseudo-transient fallback.
 
+## Pedestal budget read the wrong corner's row
+
+On a clean clone, which has no run folder, `tests/test_pedestal_budget.py` failed in CI: the script reads the sample count of the last `make mc` from the pedestal row of `doc/results/mc.md`, and it looked for that row at tt. On the redrawn core the row's worst is at fast, so the count was not found. The script now reads the count from the row whatever corner it names, and a test covers a record whose worst lies at another corner.
+
+## Bench order in the configuration did not shorten CI
+
+To bring CI under its aim, the benches of `signoff/shroudhold.toml` were listed longest first. In the next CI run signoff still started them in the order of the specification's rows, so the order had no effect and the two 64-sample records again ended the check. The order was kept, because it groups the benches no worse, and the claim that it sets the schedule was taken out.
+
 ## Open items
 
 These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
@@ -257,6 +265,7 @@ signoff reads each entry of the pedestal row's `out_of_reach` list in the locked
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
+- The watchdog enable is tied in three places that write the same two lines: `benches/circuit.inc`, `benches/core_feedthrough.sp` and `watchdog()` in `shroudhold/blocks.py`. The record and watchdog posts also both default their read-out offset to 4.5 ns. These were found after the last CI run and are left for a commit of their own, with its own CI run.
 - CI's `make test` took 2183 s on the present circuit (commit 32742c7, clean clone, nothing else running), over its 30-minute aim. The whole IP's specification check ends with the two 64-sample records, which signoff starts last because it follows the order of the specification's rows, and each record run writes about 290 MB of waveforms.
 - After a clock stopped in hold for 40 ns restarts, the first sample lies 0.50 to 0.76 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
 - The watchdog's shortest firing time, 10.3 ns at the fast corner, sets the lowest clock rate at 48.4 MS/s with a 50 % duty cycle.
