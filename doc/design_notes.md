@@ -233,7 +233,7 @@ The planted fault that returns Q5's collectors to VCC can only be caught by the 
 
 ## Two drawings of the core at once
 
-A whole `.ci/run` failed with the planted layout fault top_tracks_unshielded reported as a build failure: its `make layout` exited 1 after 18 s, while the other fault of the core, drawn at the same moment in another copy of the project, built. The kit's PCell library writes each of its preprocessed modules to the temporary folder under a fixed name (`via_stack_code_pre.py` and twelve others), imports it and deletes it, so two drawings that start together delete or rewrite each other's modules and one of them exits. Two clones drawn side by side six times reproduced it once. `layout/th_core.py` now gives the library a temporary folder of its own under `build/core/tmp` before it is imported; after that, eight side-by-side drawings of two clones all built, and an strace of one drawing showed no file written outside the checkout.
+A whole `.ci/run` failed with the planted layout fault top_tracks_unshielded reported as a build failure: its `make layout` exited 1 after 18 s, while the other fault of the core, drawn at the same moment in another copy of the project, built. The kit's PCell library writes each of its preprocessed modules to the temporary folder under a fixed name (`via_stack_code_pre.py` and twelve others), imports it and deletes it, so two drawings that start together delete or rewrite each other's modules and one of them exits. Two clones drawn side by side six times reproduced it once. The drawing scripts now give the library a temporary folder of their own under `build/tmp`, one for each drawing process (`layout/drawing.py`), before it is imported; after that, eight side-by-side drawings of two clones all built, and an strace of one drawing showed no file written outside the checkout.
 
 ## Time step of the stress bench
 
