@@ -319,6 +319,36 @@ def acquire(args, directory, report):
     vce_figures(report, data, args.start)
 
 
+def outbuf(args, directory, report):
+    data = load(directory, "outbuf", ("inp", "inn", "outp", "outn"))
+    time = data["time"]
+    vin = differential(data, "inp", "inn")
+    vout = differential(data, "outp", "outn")
+    rising, falling = clock.crossings(time, vin, min_swing=STEP_MIN)
+    events = sorted([(float(t), "rise") for t in rising] + [(float(t), "fall") for t in falling])
+    if [direction for _, direction in events] != ["rise", "fall"]:
+        raise MeasurementError(
+            f"input steps {[direction for _, direction in events]}, one rise then one fall expected"
+        )
+
+    # Settle each step from its input midpoint to the value it reaches args.later after
+    times = {}
+    for event, direction in events:
+        final = float(np.interp(event + args.later, time, vout))
+        step = final - float(np.interp(event - STEP_LEAD, time, vout))
+        if (step > 0) != (direction == "rise") or abs(step) < STEP_MIN:
+            raise MeasurementError(
+                f"output moves {step:+.4g} V on the {direction} step at {event * 1e9:.4g} ns, "
+                f"a step of the same sign and at least {STEP_MIN} V expected"
+            )
+        times[direction] = settling_time(time, vout, event, args.tol, final=final,
+                                         stop=event + args.later)
+        report.note(f"{direction}: step {step:+.4g} V at {event * 1e9:.4g} ns")
+    report.figure("t_settle_ns", max(times.values()) * 1e9)
+    report.figure("t_settle_rise_ns", times["rise"] * 1e9)
+    report.figure("t_settle_fall_ns", times["fall"] * 1e9)
+
+
 def droop(args, directory, report):
     data = load(directory, "droop", ("clk", "outp", "outn", "inp", "inn"))
     time = data["time"]
@@ -506,6 +536,10 @@ def parser():
     sub = command("acquire", acquire, "acquisition time of both full-scale steps")
     sub.add_argument("--tol", type=float, default=0.5e-3, help="settling band (V)")
     sub.add_argument("--settled", type=float, default=100e-9, help="track time to the final value (s)")
+
+    sub = command("outbuf", outbuf, "settling of the output followers after both full-scale steps")
+    sub.add_argument("--tol", type=float, default=0.5e-3, help="settling band (V)")
+    sub.add_argument("--later", type=float, default=100e-9, help="time after the step of the final value (s)")
 
     sub = command("droop", droop, "worst droop over full-scale holds")
     sub.add_argument("--skip", type=float, default=0.5e-9, help="fit start after the falling crossing (s)")

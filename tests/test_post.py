@@ -786,6 +786,56 @@ def test_watchdog_refuses_missing_restart(tmp_path):
     refused(run_post(tmp_path, "watchdog"))
 
 
+# Output followers alone
+
+OUTBUF_EDGES = (5e-9, 110e-9)
+
+
+def outbuf_bench(directory, tau_rise=0.07e-9, tau_fall=0.09e-9, gain=0.9975, steps=(1, -1), seed=10):
+    """Input steps of +-1 V differential with 50 ps edges, output settling exponentially."""
+    time = uneven_time(212e-9, seed)
+    vin = np.full_like(time, -0.5 * steps[0])
+    vout = gain * vin
+    for start, sign in zip(OUTBUF_EDGES, steps):
+        ramp = np.clip((time - start) / 50e-12, 0, 1)
+        before = -0.5 * sign
+        vin = np.where(time >= start, before + sign * ramp, vin)
+        tau = tau_rise if sign > 0 else tau_fall
+        after = time >= start + 25e-12
+        settled = gain * (0.5 * sign - sign * np.exp(-np.maximum(time - start - 25e-12, 0) / tau))
+        vout = np.where(after, settled, vout)
+    columns = {"time": time}
+    split(columns, "in", vin, 1.9)
+    split(columns, "out", vout, 1.15)
+    write_bench(directory, "outbuf", columns)
+
+
+@pytest.mark.parametrize("taus", [(0.07e-9, 0.09e-9), (0.09e-9, 0.07e-9)], ids=["fall_worse", "rise_worse"])
+def test_outbuf_picks_worst_step(tmp_path, taus):
+    print(f"outbuf: tau rise {taus[0] * 1e9} ns, fall {taus[1] * 1e9} ns")
+    outbuf_bench(tmp_path, tau_rise=taus[0], tau_fall=taus[1])
+    status, figures, _, stderr = run_post(tmp_path, "outbuf")
+    show(figures, stderr)
+    rise, fall = (tau * np.log(0.9975 / 0.5e-3) * 1e9 for tau in taus)
+    assert status == 0
+    assert figures["t_settle_rise_ns"] == pytest.approx(rise, abs=0.01)
+    assert figures["t_settle_fall_ns"] == pytest.approx(fall, abs=0.01)
+    assert figures["t_settle_ns"] == pytest.approx(max(rise, fall), abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [({"gain": -0.9975}, "same sign"), ({"gain": 0.5}, "at least"), ({"steps": (-1, 1)}, "one rise then one fall")],
+    ids=["inverted", "small_step", "fall_first"],
+)
+def test_outbuf_refuses_wrong_steps(tmp_path, change, message):
+    print(f"outbuf: {change}")
+    outbuf_bench(tmp_path, **change)
+    result = run_post(tmp_path, "outbuf")
+    refused(result)
+    assert message in result[3]
+
+
 # Garbled waveforms, every subcommand
 
 
@@ -802,6 +852,7 @@ def good_benches(benches):
     stress_bench(folder, name="stress_x2", scale=1.3)
     record_bench(folder, periods=70)
     watchdog_bench(folder)
+    outbuf_bench(folder)
     return folder
 
 
@@ -813,6 +864,7 @@ SUBCOMMANDS = {
     "pedestal": "pedestal",
     "stress": "stress_x2",
     "watchdog": "watchdog",
+    "outbuf": "outbuf",
 }
 
 
@@ -836,7 +888,7 @@ def garble(text, how):
         middle = len(rows) // 2
         rows[middle], rows[middle + 1] = rows[middle + 1], rows[middle]
     if how == "dead_clock":
-        column = names.index("clk")
+        column = names.index("clk") if "clk" in names else names.index("inp")
         rows = ["  ".join("0.00000000e+00" if index == column else field for index, field in enumerate(row.split())) + "\n" for row in rows]
     if how == "few_rows":
         rows = rows[:50]
