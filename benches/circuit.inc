@@ -18,11 +18,7 @@ RSN srcn vinn 50
 RCK srck clk 50
 RCKB srckb clkb 50
 
-* watchdog enable, tied to VCC through 1 kohm
-* A bench that holds the switch in hold for longer than the watchdog allows sets wden=0.
-.param wden=1
-VWDEN srcwden 0 {wden*vdd}
-RWDEN srcwden wden 1k
+.include wden.inc
 
 * operating-point guesses, kept for the benches' own analyses
 .include nodeset.inc

@@ -16,8 +16,8 @@ Cw_hp hp 0 10f
 Cw_hn hn 0 10f
 
 * watchdog off, because the 42.6 ns hold outlasts its firing time
-VWDEN srcwden 0 0
-RWDEN srcwden wden 1k
+.include wden.inc
+.param wden=0
 
 * converter sampling network and its routing
 RLP voutp lp 150

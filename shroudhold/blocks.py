@@ -219,8 +219,8 @@ def watchdog(enabled):
     The hold decks keep the core in hold for their whole run, longer than the watchdog allows, so
     they hold it off as the feedthrough benches do.
     """
-    level = "{vdd}" if enabled else "0"
-    return f"VWDEN srcwden 0 {level}\nRWDEN srcwden wden 1k\n"
+    tie = f".include {ROOT / 'benches' / 'wden.inc'}\n"
+    return tie if enabled else tie + ".param wden=0\n"
 
 
 # Track: the buffer, loaded by the core in track and the output followers
