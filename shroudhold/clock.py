@@ -9,6 +9,9 @@ from .errors import MeasurementError
 # The slowest corner swings the clock by 1.08 V.
 MIN_SWING = 0.5
 
+# held samples are read this long after the falling crossing, late in the 5 ns hold
+SAMPLE_AT = 4.5e-9
+
 
 def crossings(time, clock, min_swing=MIN_SWING):
     """Rising and falling crossings of the clock midpoint, linearly interpolated."""
@@ -52,7 +55,7 @@ class HeldRecord:
     phases: np.ndarray
 
 
-def held_samples(data, count, offset=4.5e-9, clock="clk"):
+def held_samples(data, count, offset=SAMPLE_AT, clock="clk"):
     """Differential output at offset after the falling crossing of the last count holds."""
     time = data["time"]
     rising, falling = crossings(time, data[clock])

@@ -525,7 +525,7 @@ def parser():
     sub.add_argument("--fin", type=float, help="input frequency (default: by bench)")
     sub.add_argument("--fs", type=float, default=100e6, help="sample rate (S/s)")
     sub.add_argument("--samples", type=int, default=64, help="held samples in the record")
-    sub.add_argument("--at", type=float, default=4.5e-9, help="sample offset after the falling crossing (s)")
+    sub.add_argument("--at", type=float, default=clock.SAMPLE_AT, help="sample offset after the falling crossing (s)")
 
     sub = command("feedthrough", feedthrough, "hold-mode feedthrough attenuation")
     sub.add_argument("--bench", default="feedthrough", help="file to read, without .txt")
@@ -551,7 +551,7 @@ def parser():
     sub.add_argument("--settle", type=float, default=1.0e-9, help="off devices judged from this long after each edge (s)")
 
     sub = command("watchdog", watchdog, "firing time of the watchdog and the first sample after the restart")
-    sub.add_argument("--at", type=float, default=4.5e-9, help="sample offset after the falling crossing (s)")
+    sub.add_argument("--at", type=float, default=clock.SAMPLE_AT, help="sample offset after the falling crossing (s)")
     sub.add_argument("--stopped", type=float, default=3.0, help="a hold this many times the normal one is the stopped hold")
 
     sub = command("vce", device_stress, "largest collector-emitter voltages of a bench")
