@@ -406,13 +406,16 @@ def mismatch_row(path):
 
 
 def core_netlist(spec):
-    """Which th_core netlist the run simulated, from its netlists folder."""
+    """Which th_core netlist the run simulated, and which buffers were extracted beside it."""
     netlists = Path(spec).parent / "netlists"
     if (netlists / "th_core.schematic.spice").is_file():
         return "schematic core"
-    if (netlists / "th_core.spice").is_file():
-        return "extracted core"
-    raise MeasurementError(f"{netlists}: no th_core netlist")
+    if not (netlists / "th_core.spice").is_file():
+        raise MeasurementError(f"{netlists}: no th_core netlist")
+    buffers = [cell for cell in ("th_inbuf", "th_outbuf") if (netlists / f"{cell}.spice").is_file()]
+    if len(buffers) == 2:
+        return "extracted core and buffers"
+    return f"extracted core and {buffers[0]}" if buffers else "extracted core"
 
 
 def statistics(values):
@@ -536,7 +539,7 @@ def dbfs(values):
     return 10 * np.log10(np.maximum(power / full_scale, 10 ** (FLOOR_DB / 10)))
 
 
-def plot_record_spectrum(records, colors, path):
+def plot_record_spectrum(records, colors, path, view):
     corners = list(records)
     chart, axes = plt.subplots(figsize=SIZE)
     for corner, record in records.items():
@@ -557,7 +560,7 @@ def plot_record_spectrum(records, colors, path):
     first = records[corners[0]]
     axes.set_title(
         f"{len(first.values)}-sample record, {post.RECORD_FREQUENCIES['record'] / 1e6:g} MHz at "
-        f"{first.rate / 1e6:g} MS/s (schematic blocks, extracted core)"
+        f"{first.rate / 1e6:g} MS/s ({view})"
     )
     spectrum_axes(axes, first.rate)
     axes.legend(loc="upper right")
@@ -605,7 +608,7 @@ def plot_model_sweep(runs, colors, limits, path):
     save(chart, path)
 
 
-def plot_acquisition(steps, tolerance, colors, limits, path):
+def plot_acquisition(steps, tolerance, colors, limits, path, view):
     chart, (wave, band) = plt.subplots(1, 2, figsize=SIZE)
     lines = {"rise": "-", "fall": "--"}
     for corner, pair in steps.items():
@@ -628,7 +631,7 @@ def plot_acquisition(steps, tolerance, colors, limits, path):
     handles, labels = band.get_legend_handles_labels()
     wave.legend(handles, labels, loc="center right", fontsize=6)
     chart.suptitle(
-        "Acquisition of the full-scale step in both directions (extracted core)",
+        f"Acquisition of the full-scale step in both directions ({view})",
         fontsize=STYLE["axes.titlesize"],
     )
     save(chart, path)
@@ -661,14 +664,14 @@ def plot_feedthrough(runs, point, colors, limits, path):
         label=f"transistors {point.corner}, {point.frequency / 1e6:g} MHz, {point.atten_db:.1f} dB ({point.core})",
     )
     axes.axhline(limits["feedthrough_min"], color="black", linestyle="--", linewidth=0.8, label=f"limit {limits['feedthrough_min']:g} dB")
-    axes.set_title("Hold-mode feedthrough (model, with transistor points on the extracted core)")
+    axes.set_title(f"Hold-mode feedthrough (model, with transistor points on the {point.core})")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("attenuation (dB)")
     axes.legend(loc="best")
     save(chart, path)
 
 
-def plot_pedestal(samples, colors, limits, path):
+def plot_pedestal(samples, colors, limits, path, view):
     corners = list(samples)
     chart, panels = plt.subplots(1, len(corners), figsize=SIZE, sharex=True, sharey=True, squeeze=False)
     low, high = limits["pedestal_min"], limits["pedestal_max"]
@@ -690,7 +693,7 @@ def plot_pedestal(samples, colors, limits, path):
     handles, labels = panels[0][0].get_legend_handles_labels()
     count = len(samples[corners[0]])
     chart.suptitle(
-        f"Pedestal (schematic blocks, extracted core, {count} mismatch samples)",
+        f"Pedestal ({view}, {count} mismatch samples)",
         fontsize=STYLE["axes.titlesize"],
     )
     chart.tight_layout(rect=(0, 0.07, 1, 1))
@@ -824,12 +827,13 @@ def run(args):
     plt.rcParams.update(STYLE)
     colors = palette(corners)
     first = model_corners[0]
-    plot_record_spectrum(records, colors, out / "record_spectrum.png")
+    view = core_netlist(transistors)
+    plot_record_spectrum(records, colors, out / "record_spectrum.png", view)
     plot_model_spectrum(runs[first], first, colors, out / "model_spectrum.png")
     plot_model_sweep(runs, colors, limits, out / "model_sweep.png")
-    plot_acquisition(steps, tolerance, colors, limits, out / "acquisition.png")
+    plot_acquisition(steps, tolerance, colors, limits, out / "acquisition.png", view)
     plot_feedthrough(runs, point, colors, limits, out / "feedthrough.png")
-    plot_pedestal(samples, colors, limits, out / "pedestal.png")
+    plot_pedestal(samples, colors, limits, out / "pedestal.png", core_netlist(mismatch))
     plot_feedthrough_mc(feedthrough, colors, row, core, out / "feedthrough_mc.png")
 
     # Write the quoted figures, leaving the model's fields empty where it did not run

@@ -234,6 +234,11 @@ def runs(tmp_path_factory):
     }
     print("writing the 5 MHz feedthrough run")
     low_frequency_run(folders["feedthrough_5mhz"])
+    for name in ("transistors", "mc"):
+        netlists = folders[name].parent / "netlists"
+        netlists.mkdir(parents=True)
+        for cell in ("th_core", "th_inbuf", "th_outbuf"):
+            (netlists / f"{cell}.spice").write_text(f"* extracted {cell}\n")
     for corner in CORNERS:
         print(f"writing the {corner} runs")
         acquire_run(folders["transistors"] / "acquire" / corner, CORNER_SETUP[corner])
@@ -770,3 +775,22 @@ def test_bench_tone_refuses_a_bad_configuration(tmp_path, capsys, bench):
     capsys.readouterr()
     print(f"  {error.value}")
     assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize(
+    "files, expected",
+    [
+        (["th_core.spice", "th_inbuf.spice", "th_outbuf.spice"], "extracted core and buffers"),
+        (["th_core.spice", "th_inbuf.schematic.spice", "th_outbuf.spice"], "extracted core and th_outbuf"),
+        (["th_core.spice", "th_inbuf.schematic.spice", "th_outbuf.schematic.spice"], "extracted core"),
+        (["th_core.schematic.spice", "th_inbuf.spice", "th_outbuf.spice"], "schematic core"),
+    ],
+    ids=["all_drawn", "output_only", "core_only", "schematic_core"],
+)
+def test_core_netlist_names_the_extracted_blocks(tmp_path, files, expected):
+    print(f"netlists {files}")
+    spec = tmp_path / "spec"
+    (tmp_path / "netlists").mkdir()
+    for name in files:
+        (tmp_path / "netlists" / name).write_text(f"* {name}\n")
+    assert datasheet.core_netlist(spec) == expected
