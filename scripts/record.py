@@ -24,6 +24,9 @@ from shroudhold.table import printed_runs  # noqa: E402
 
 ROW = re.compile(r"^(?:row \S+, .*|\S+ \S+ mismatch: .*|SIGNOFF \S+.*|Not a sign-off\..*)$", re.MULTILINE)
 FIGURE = re.compile(r"(\w+)=(\S+)")
+# blocks with a layout, in the order of the signal path
+DRAWN = ("th_inbuf", "th_core", "th_outbuf")
+
 NETLISTS = re.compile(r"^Not a sign-off\. (?:Schematic of (.*?)|.*?); runs in (\S+)$", re.MULTILINE)
 MISMATCH_LINE = re.compile(r"^feedthrough (\S+) mismatch: (.*)$", re.MULTILINE)
 FAILED_RUNS = re.compile(r"^(\d+) of (\d+) runs failed: ")
@@ -130,16 +133,16 @@ def feedthrough_section(args):
     if not closing:
         problems.append("the log does not end with signoff's closing line")
     try:
-        core = f"th_core is the {core_netlist(spec)}"
+        core = f"The run simulated the {core_netlist(spec)}"
     except MeasurementError as error:
         problems.append(str(error))
         core = "The core netlist is not known"
     schematics = re.sub(r" and \d+ more$", "", closing[1]).split(", ") if closing and closing[1] else []
     schematics = [name for name in schematics if name != "th_core"]
     if len(schematics) > 1:
-        core += f", and {', '.join(schematics[:-1])} and {schematics[-1]} are schematics"
+        core += f", with {', '.join(schematics[:-1])} and {schematics[-1]} as schematics"
     elif schematics:
-        core += f", and {schematics[0]} is a schematic"
+        core += f", with {schematics[0]} as a schematic"
     printed = dict(MISMATCH_LINE.findall(text))
 
     # Read every sample of each corner
@@ -323,11 +326,15 @@ def crossings_page(args, text):
     plain = [name for name in re.sub(r" and \d+ more$", "", netlists[1]).split(", ")] if netlists and netlists[1] else []
     if not netlists:
         netlist_text = "The log does not say which netlists were simulated."
-    elif "th_core" in plain:
-        netlist_text = "Every block, th_core included, was simulated from its schematic."
     else:
-        drawn = "th_core is the drawn core as extracted by signoff"
-        netlist_text = f"{drawn}, and {', '.join(plain[:-1])} and {plain[-1]} are schematics." if len(plain) > 1 else f"{drawn}."
+        drawn = [name for name in DRAWN if name not in plain]
+        if not drawn:
+            netlist_text = "Every block was simulated from its schematic."
+        else:
+            names = drawn[0] if len(drawn) == 1 else f"{', '.join(drawn[:-1])} and {drawn[-1]}"
+            netlist_text = f"{names} {'is' if len(drawn) == 1 else 'are'} drawn and simulated as extracted by signoff"
+            netlist_text += f", and {', '.join(plain[:-1])} and {plain[-1]} are schematics." if len(plain) > 1 else (
+                f", and {plain[0]} is a schematic." if plain else ".")
 
     # Write the page
     lines = [
@@ -335,8 +342,8 @@ def crossings_page(args, text):
         "",
         "Each block of shroudhold is simulated with its shortest testbench at the crossings below, where process, "
         "passives, supply and temperature take combinations that the locked corners tt, slow and fast leave out. "
-        f"{netlist_text} th_clkshift and th_outbuf have no testbench of their own, so the whole IP's full-scale step "
-        "(acquire) stands for them.",
+        f"{netlist_text} th_clkshift has no testbench of its own, so the whole IP's full-scale step "
+        "(acquire) stands for it.",
         "",
         "This page is written by `scripts/record.py` after `make crossings`. To change it, you change the script or the "
         f"configuration (`{args.config}`) and run the target again.",

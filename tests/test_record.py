@@ -82,7 +82,7 @@ def test_crossings_keeps_every_figure_and_the_misses(tmp_path):
     assert "| acquire.t_acq_ns | at most 4 | ns | 3.119 | 4.21 (missed) |" in text
     assert "| bias.ir_spread_pct | at most 10 | % | 0.283 | 0.5645 |" in text
     assert "- acquire.t_acq_ns is 4.21 ns at hot, against at most 4 ns." in text
-    assert "th_core is the drawn core as extracted by signoff" in text
+    assert "th_core is drawn and simulated as extracted by signoff" in text
     assert "signoff sim crossings.toml bias acquire -j 3" in text
     assert "status 1" in text and "reports the missed figures" in text
     assert "meets its limit at every crossing" not in text
@@ -185,7 +185,7 @@ def test_mc_records_the_feedthrough_samples(tmp_path):
     assert "| slow | 4 | 3 | 63.17 | 3.75 | 59.50 (sample 4) | 1 | 2 | -700.0 | 200.0 | -260.0 | 10.0 |" in text
     assert f"- slow sample 2: {HEADROOM} (`{spec}/feedthrough/slow_sample_2/post.log`)" in text
     assert FEEDTHROUGH_COMMAND in text
-    assert "th_core is the extracted core" in text
+    assert "The run simulated the extracted core" in text
     assert "- row feedthrough_mc, not measured" in text
     assert "Incomplete" not in text
 
