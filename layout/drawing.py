@@ -152,15 +152,24 @@ def region(drawing, layer, painted=()):
     return result.merged()
 
 
-def tie_distance(drawing):
-    """Largest distance from N+ active outside a well to a substrate tie, by growing the ties."""
+def tie_distance(drawing, contacted):
+    """Largest distance from N+ active outside a well to a substrate tie, by growing the ties.
+
+    With contacted set, only the ties that the script paints count. Otherwise every P+ area does,
+    the npn cells' own rings included, which carry no contact of their own.
+    """
     activ = region(drawing, "activ", ("psd",))
     psd = region(drawing, "psd", ("psd",))
     n_plus = activ - psd - region(drawing, "nsd_block") - region(drawing, "nwell")
     ties = activ & psd - region(drawing, "nwell")
+    if contacted:
+        ties = db.Region()
+        for name, x1, y1, x2, y2 in drawing.paint:
+            if name == "psd":
+                ties.insert(db.DBox(x1, y1, x2, y2).to_itype(drawing.layout.dbu))
     disk = db.Polygon([db.Point(round(1000 * math.cos(a * math.pi / 32)),
                                 round(1000 * math.sin(a * math.pi / 32))) for a in range(64)])
-    low, high = 0.0, 40.0
+    low, high = 0.0, 60.0
     while high - low > 0.05:
         reach = (low + high) / 2
         grown = ties.minkowski_sum(disk.transformed(db.ICplxTrans(reach)))
@@ -237,7 +246,10 @@ def finish(drawing, build, image, size=(560, 860)):
     print(f"wrote {out_gds.relative_to(ROOT)} (EXTBlock added on {added} of {bodies} rppd bodies)")
     print(f"{drawing.name} {extent.width():.1f} x {extent.height():.1f} um "
           f"({extent.width() * extent.height():,.0f} um2)")
-    print(f"largest distance from N+ active to a substrate tie: {tie_distance(drawing):.2f} um")
+    print(f"largest distance from N+ active to a contacted substrate tie: "
+          f"{tie_distance(drawing, True):.2f} um")
+    print(f"largest distance from N+ active to any P+ area, npn rings included: "
+          f"{tie_distance(drawing, False):.2f} um")
     print("smallest space beside a wide line (TopMetal2 is not drawn):")
     for layer, width, run, need, found in wide_space(drawing):
         text = "none closer than 2 um" if found is None else f"{found:.3f} um"
