@@ -17,7 +17,7 @@ MODEL_RUN := $(RUNS)/shroudhold.sim.model/spec
 FEEDTHROUGH_5MHZ_RUN := $(RUNS)/feedthrough_5mhz.sim.feedthrough_5mhz/spec
 CORE_RUN := $(RUNS)/shroudhold.sim.feedthrough+acquire+droop/spec
 
-.PHONY: tt corners mc pedestal-budget blocks crossings tracking nodesets layout core model datasheet test pytest signoff
+.PHONY: tt corners mc pedestal-budget blocks crossings tracking nodesets layout layout-core layout-inbuf layout-outbuf core model datasheet test pytest signoff
 
 # whole track-and-hold at typical: full-scale step and the 64-sample record
 tt: layout
@@ -78,18 +78,26 @@ blocks:
 # single-block benches at the crossings of the ranges, outside CI, recorded in doc/crossings.md
 crossings: layout
 	mkdir -p build
-	command="signoff sim signoff/crossings/crossings.toml bias startup bias_loop inbuf core_feedthrough acquire -j 3"; \
+	command="signoff sim signoff/crossings/crossings.toml bias startup bias_loop inbuf core_feedthrough outbuf acquire -j 3"; \
 	echo "make crossings: $$command"; \
-	$$command 2>&1 | $(PROGRESS) build/crossings.log $(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+acquire/spec; status=$${PIPESTATUS[0]}; \
-	$(PYTHON) scripts/record.py crossings "$$command" build/crossings.log $$status "$(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+acquire/spec" --config signoff/crossings/crossings.toml
+	$$command 2>&1 | $(PROGRESS) build/crossings.log $(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+outbuf+acquire/spec; status=$${PIPESTATUS[0]}; \
+	$(PYTHON) scripts/record.py crossings "$$command" build/crossings.log $$status "$(RUNS)/crossings.sim.bias+startup+bias_loop+inbuf+core_feedthrough+outbuf+acquire/spec" --config signoff/crossings/crossings.toml
 
 # whole-IP feedthrough of the replica strings and of a fixed cap_cmim over temperature and process, recorded in doc/results
 tracking: layout
 	$(PYTHON) scripts/tracking.py
 
-# draw the switch core
-layout:
+# draw the three drawn blocks
+layout: layout-core layout-inbuf layout-outbuf
+
+layout-core:
 	$(PYTHON) layout/th_core.py
+
+layout-inbuf:
+	$(PYTHON) layout/th_inbuf.py
+
+layout-outbuf:
+	$(PYTHON) layout/th_outbuf.py
 
 # drawn core: DRC, LVS and extraction by signoff, then the whole IP on the extracted core
 core: layout
@@ -132,7 +140,7 @@ nodesets:
 	signoff sim $(CONFIG) operating_point --corner tt
 	$(PYTHON) scripts/nodesets.py $(RUNS)/shroudhold.sim.operating_point/spec/operating_point/tt/operating_point.txt benches/nodeset.inc
 
-# unit tests, the drawn core, then every signoff configuration
+# unit tests, the drawn blocks, then every signoff configuration
 test: pytest layout signoff
 
 pytest:
