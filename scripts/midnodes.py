@@ -81,17 +81,16 @@ def extract_cell(nx, folder):
     import os
 
     sys.path.insert(0, str(ROOT / "layout"))
-    import th_core  # noqa: E402  builds kit PCells
+    import drawing  # noqa: E402  builds kit PCells
 
     folder.mkdir(parents=True, exist_ok=True)
-    core = th_core.Core()
-    th_core.DEVICES = {"cell": ("npn13G2", {"Nx": nx})}
-    core.make_devices()
-    top = core.layout.create_cell(f"lone{nx}")
-    top.insert(th_core.db.CellInstArray(core.cells["cell"].cell_index(), th_core.db.Trans()))
+    lone = drawing.Drawing(f"lone{nx}", {"cell": ("npn13G2", {"Nx": nx})})
+    lone.make_devices()
+    top = lone.layout.create_cell(f"lone{nx}")
+    top.insert(drawing.db.CellInstArray(lone.cells["cell"].cell_index(), drawing.db.Trans()))
     top.flatten(True)
     gds = folder / f"lone{nx}.gds"
-    core.layout.write(str(gds))
+    lone.layout.write(str(gds))
     script = folder / f"lone{nx}.tcl"
     script.write_text("\n".join([
         "crashbackups stop", "drc off", f"gds read {gds}", f"load lone{nx}", "select top cell",
