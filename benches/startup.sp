@@ -12,13 +12,15 @@ xfast vcc_fast 0 nb_fast pb_fast vcas_fast loop_fast loop_fast th_bias
 xslow vcc_slow 0 nb_slow pb_slow vcas_slow loop_slow loop_slow th_bias
 
 * load the fast copy with its fan-out
-* The whole IP hangs 161.45 sink units on NB, 35.3 source units on PB and 56 cascode units on
-* VCAS, two of the NB units and one of the PB units being the reading's own below, with the top's
-* wire loads. The 304 ohm holds the cascode sources near 1.7 V at 56 times the unit current.
-xsinks_fast vcc_fast nb_fast 0 0 sg13_hv_nmos w=40u l=1u ng=8 m=159
-xsinks_part_fast vcc_fast nb_fast 0 0 sg13_hv_nmos w=18u l=1u ng=4
-xsources_fast 0 pb_fast vcc_fast vcc_fast sg13_hv_pmos w=40u l=1u ng=8 m=34
-xsources_part_fast 0 pb_fast vcc_fast vcc_fast sg13_hv_pmos w=12u l=1u ng=2
+* The whole IP hangs 175.8 sink units of 40 um on NB, 36.1 source units on PB and 56 cascode
+* units on VCAS, two of the NB units and one of the PB units being the reading's own below, with
+* the top's wire loads. The drawn buffers' wide fingers added 573 um of gate on NB and 32 um on PB
+* to the 161.45 and 35.3 units of the 5 um-finger schematics. The 304 ohm holds the cascode
+* sources near 1.7 V at 56 times the unit current.
+xsinks_fast vcc_fast nb_fast 0 0 sg13_hv_nmos w=40u l=1u ng=8 m=173
+xsinks_part_fast vcc_fast nb_fast 0 0 sg13_hv_nmos w=31u l=1u ng=6
+xsources_fast 0 pb_fast vcc_fast vcc_fast sg13_hv_pmos w=40u l=1u ng=8 m=35
+xsources_part_fast 0 pb_fast vcc_fast vcc_fast sg13_hv_pmos w=4u l=1u ng=1
 xcascodes_fast vcc_fast vcas_fast cascode_source_fast 0 sg13_hv_nmos w=40u l=0.45u ng=8 m=56
 rcascodes_fast cascode_source_fast 0 304
 cw_nb_fast nb_fast 0 150f
@@ -26,10 +28,10 @@ cw_pb_fast pb_fast 0 80f
 cw_vcas_fast vcas_fast 0 40f
 
 * load the slow copy with its fan-out
-xsinks_slow vcc_slow nb_slow 0 0 sg13_hv_nmos w=40u l=1u ng=8 m=159
-xsinks_part_slow vcc_slow nb_slow 0 0 sg13_hv_nmos w=18u l=1u ng=4
-xsources_slow 0 pb_slow vcc_slow vcc_slow sg13_hv_pmos w=40u l=1u ng=8 m=34
-xsources_part_slow 0 pb_slow vcc_slow vcc_slow sg13_hv_pmos w=12u l=1u ng=2
+xsinks_slow vcc_slow nb_slow 0 0 sg13_hv_nmos w=40u l=1u ng=8 m=173
+xsinks_part_slow vcc_slow nb_slow 0 0 sg13_hv_nmos w=31u l=1u ng=6
+xsources_slow 0 pb_slow vcc_slow vcc_slow sg13_hv_pmos w=40u l=1u ng=8 m=35
+xsources_part_slow 0 pb_slow vcc_slow vcc_slow sg13_hv_pmos w=4u l=1u ng=1
 xcascodes_slow vcc_slow vcas_slow cascode_source_slow 0 sg13_hv_nmos w=40u l=0.45u ng=8 m=56
 rcascodes_slow cascode_source_slow 0 304
 cw_nb_slow nb_slow 0 150f

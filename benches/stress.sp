@@ -13,13 +13,12 @@ VCKB srckb 0 pulse(0 {vclk} 5n 50p 50p 4.95n 10n)
 .control
 set wr_singlescale
 set wr_vecnames
-* largest step 50 ps, not the 10 ps that tran 10p gives by default: the peak voltages
-* read within 0.2 mV on the vce row, within 0.7 mV on off_reverse and within 4 mV on
-* the other figures of a 10 ps run, at tt, slow and fast, in a third of the time (design notes,
-* "Time step of the stress bench"); both runs below use these, kept as strings so that
-* ngspice reads 300n and 50p as written
+* largest step 25 ps, not the 10 ps that tran 10p gives by default: the peak voltages read
+* within 1.3 mV of a 20 ps run at fast and 3.5 V, in less time; a 50 ps step stopped that run
+* with "Timestep too small" on the extracted buffers (design notes, "Time step of the stress
+* bench"); both runs below use these, kept as strings so that ngspice reads 300n and 25p as written
 set run_stop = "300n"
-set run_step = "50p"
+set run_step = "25p"
 tran 10p $run_stop 0 $run_step
 .endc
 
