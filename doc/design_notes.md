@@ -241,6 +241,8 @@ The stress bench, which the collector fault of Q5 reruns at six corner and suppl
 
 The same change in the pedestal bench (`tran 10p 112n 0 50p`) gave, in `signoff sim signoff/shroudhold.toml pedestal --corner tt --samples 6` on the extracted core, pedestals from -2.5058 to 0.3418 mV against -2.5007 to 0.3434 mV at 10 ps, in 24 s against 68 s. But in `make mc` fast mismatch sample 23 stopped with "Timestep too small" at 70.3 ns in the bias cell's Q1, 0.3 ns after a rising (track) clock edge; why the larger step fails there was not traced. Every sample of the 30 must run, so the pedestal bench keeps its 10 ps step.
 
+With th_inbuf and th_outbuf extracted, `make corners` stopped the stress run at fast and 3.5 V with "Timestep too small" at 270.3 ns in the bias cell's Q1, 0.3 ns after a rising clock edge, as the pedestal's mismatch sample had at 50 ps; the probes up to that time show Q1's Vce steady at 0.649 to 0.650 V, so nothing in the circuit moved. The same deck run on its own with a largest step of 20, 25 and 40 ps ran to the end each time, in 316, 272 and 213 s with four other runs sharing the machine, and its figures agreed within 1.3 mV (vce_max 1.1294, 1.1304 and 1.1288 V, off_reverse 0.0986, 0.0985 and 0.0986 V). Why the 50 ps step fails there was not traced. The stress bench now runs with a 25 ps step, half the step that failed, at a quarter more time than 40 ps.
+
 A first version of the stress deck gave the stop time and the step once as ngspice variables (`set run_step = 50p`). ngspice stores such a value as the number 5E-11 and writes it back in that form, and the 3.1 V run at tt then read off_reverse 0.18337 V against 0.18341 V with the step written out in each `tran` line. The variables are now strings (`set run_step = "50p"`), and the run at tt gives every figure of the written-out deck again, at both supplies.
 
 ## Model runs read a value cut by a note
@@ -255,19 +257,53 @@ On a clean clone, which has no run folder, `tests/test_pedestal_budget.py` faile
 
 To bring CI under its aim, the benches of `signoff/shroudhold.toml` were listed longest first. In the next CI run signoff still started them in the order of the specification's rows, so the order had no effect and the two 64-sample records again ended the check. The order was kept, because it groups the benches no worse, and the claim that it sets the schedule was taken out.
 
+## Finger count of the extracted buffers
+
+Magic's extraction writes every MOS finger as a device of its own. Drawn with the schematic's 5 um fingers, th_inbuf's tails, offset sources and cascodes came to 1,440 devices, and the inbuf bench at tt took 622 s on the extracted block against 19 s on the schematic. Both buffers now draw their MOS devices as a few wide fingers: in th_inbuf the tails are 20 fingers of 101.5 um a side, the offset pMOS 8 of 87 um and the cascodes 8 of 140 um; in th_outbuf each follower sink is four fingers of 113 um, and the rail's sinks one of 43 um and two of 43 um. The extracted th_inbuf now holds 33 devices and its bench runs in about the schematic's time.
+
+PSP's drain current at a given gate voltage depends on the finger width: at the gate voltage that NB sets for 5 um fingers, a 100 um nMOS finger carried about 11 % less at tt, 15 % less at slow and 7 % less at fast, and a pMOS finger about 2 % less (signoff sim of the inbuf bench on copies of the cell). The widths were raised so that the currents at tt stay those of the design: th_inbuf's tails from 1,800 to 2,030 um a side (4.5 mA at tt, about 4 % low at slow and 5 % high at fast) and its offset pMOS from 680 to 696 um; th_outbuf's follower sinks from 400 to 452 um and the rail's sinks to 43 and 86 um, which put the block's supply current at -0.4 % of the 5 um-finger schematic at tt, -4.8 % at slow and +4.5 % at fast (signoff sim of the outbuf bench). The cascodes kept their 1,120 um. Each 10 um load resistor of th_inbuf became two 5 um bodies in parallel, so that the two sides' loads interdigitate. The schematics follow the layout. The wider devices add 573 um of gate on NB and 32 um on PB, so the start-up bench, which loads the reference with the landed fan-out, now hangs 175.8 sink units and 36.1 source units of 40 um on them instead of 161.45 and 35.3; its start-up time reads 0.094, 0.168 and 0.105 us at tt, slow and fast against 0.075, 0.153 and 0.105 us before (`signoff sim signoff/shroudhold.toml startup`, limit 2 us). The wide fingers moved th_inbuf's third harmonic from -68.52 to -67.34 dBc at tt on the schematic; the extracted block reads -67.21, -66.33 and -66.75 dBc at tt, slow and fast (signoff run signoff/th_inbuf.toml), against the -60 dBc limit.
+
+## Mid-node script after the shared drawing module
+
+`make core` failed in `scripts/midnodes.py`, which extracts a lone npn13G2 cell to part a mid-node's capacitance between the cells' own metal and the straps: it still built the cell with the core script's drawing class, which had moved into `layout/drawing.py` as `Drawing` when the three block scripts began to share it. The script now builds the lone cell with `Drawing`, and its figures are those of the run before the move (largest wiring on a mid-node 0.31 fF). No test covered the lone-cell extraction, which only `make core` runs.
+
+## Third harmonic near Nyquist after the buffer was drawn
+
+With the three blocks extracted, the stretch row's 64-sample record at 48.4375 MHz reads an SFDR of 59.5, 56.1 and 60.7 dB at tt, slow and fast (`signoff sim signoff/shroudhold.toml record_nyquist`), against 61.9, 60.9 and 60.9 dB in the CI run before the buffers were drawn. The largest spur is the third harmonic at every corner. The record at 10.9375 MHz lost less (SFDR 65.9, 67.5 and 65.3 dB against 66.0, 71.9 and 63.8 dB) and keeps its row. The stretch row gates nothing, and it is missed at tt and slow.
+
+Where it comes from. In the slow corner's run folder, th_inbuf was swapped in the whole IP's netlist and the deck rerun with ngspice: the schematic of the present cell read -56.5 dBc of third harmonic, the cell as it was before it was drawn (5 um fingers) -60.8 dBc, and the extracted block with its wiring capacitors removed -57.6 dBc, so the loss lies in the devices' finger width and not in the wiring. Putting back the 5 um-finger tails alone gave -58.6 dBc, the cascodes alone -58.0 and the offset sources alone -56.9. The buffer's own bench driven at 48.4375 MHz at slow shows the same: -55.9 dBc for the present cell against -61.0 for the 5 um-finger cell (-58.5 against -61.2 at tt, -60.1 against -60.4 at fast). The kit's PSP current at a fixed gate voltage falls with finger width: at the gate voltage of the 5 um-finger NB reference, 200 um of sg13_hv_nmos in fingers of 10, 20, 25, 50 and 100 um carries 2.8, 3.8, 4.7, 8.4 and 11.5 % less than in 5 um fingers at tt, and 4.5, 6.2, 7.3, 11.6 and 15.1 % less at slow (a dc run at 2 V drain). The widths were set for tt, so at slow the tails run about 4 % low, and the wide cascodes hold the pair's collectors 42 mV lower than the 5 um cascodes did.
+
+Attempts, each on the buffer's bench at 48.4375 MHz and slow, with th_bias as a schematic:
+1. Wider cascodes, 161, 175 and 200 um fingers: the collectors rose 7, 11 and 17 mV, and the third harmonic grew to -55.6, -55.5 and -55.2 dBc, so the level is not what the cascodes lost.
+2. The VCAS replica in th_bias drawn like the buffer's cascodes, one 40 um finger or two of 20 um: the collectors rose 26 and 15 mV at slow, and the third harmonic stayed at -55.9 dBc (and at -58.5 and -60.1 dBc at tt and fast).
+3. Tails 4.4 % wider (106 um fingers): -57.5 dBc, and -57.1 dBc with 175 um cascodes. The same cell with the tails as 5 um fingers at the present width reads -62.3 dBc, but at 11.4 mA instead of 10.0 mA; restoring the slow corner's tail current in full with wide fingers would add about 9 % at fast, where the record's power already reads 68.2 mW against 70 mW.
+
+The 5 um cascodes' gain of 2.2 dB at an unchanged width and with no change of current suggests that the wide fingers' own small-signal behaviour at the pair's collectors, not their bias, costs the rest. Not tried yet: fingers of 10 to 25 um, which would take the extracted block from 33 devices to several hundred and slow every whole-IP bench, and an NB or VCAS reference of the buffer's own finger width, which would move the core's 5 um-finger sinks as well.
+
+## Output buffer's substrate ring and the rail
+
+The first drawing of th_outbuf closed its substrate ring at the end of the follower row, 144.6 um from the left edge, while the rail's resistor stands at 151 um, right of the sinks. signoff's LVS reported the ports VCC and VSS shorted, on the substrate's net. The ring now closes past the row or past the resistor, whichever reaches further (157.6 um), and LVS matches. Moving the ring's edge back in a copy of the project brought the short back; the path of the short through the extracted substrate was not traced.
+
+## Distance to a substrate tie
+
+The drawing scripts print the largest distance from N+ active to a substrate tie in two forms. The npn13G2 PCell draws a P+ ring around each device that carries no contact of its own, so a distance to any P+ area counts those rings, while a distance to a contacted tie counts only the ties the scripts paint. In the core the two read 5.80 and 58.24 um, in th_inbuf 2.26 and 13.01 um and in th_outbuf 3.66 and 14.27 um (make layout). signoff's DRC, whose deck includes the kit's latch-up rule LU.b, passes all three blocks. The figures gate nothing.
+
+## Time step of the records and the pedestal
+
+With the input buffer extracted the two 64-sample records end CI's critical path. Their largest step was 10 ps, set by `tran 10p 745n`; with `tran 20p 745n` the record at tt on the schematic buffers and the extracted core read SFDR 65.86 dB against 65.96 dB and SNDR 65.82 dB against 65.93 dB, in 212 s against 345 s, and the Nyquist record SFDR 62.01 dB against 61.89 dB, in 280 s against 441 s. Both differences are a tenth of the SFDR's 5.9 dB margin at tt. The pedestal bench at `tran 20p 112n` read -0.0961 mV against -0.0945 mV at tt, in 50 s against 93 s. Its 50 ps step had stopped one mismatch sample with "Timestep too small" (above); at 20 ps, `make mc` on the three extracted blocks ran all 30 samples at each corner.
+
 ## Open items
 
-These were seen in the corner runs of the circuit as it stands (extracted core) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
+These were seen in the corner runs of the circuit as it stands (th_inbuf, th_core and th_outbuf extracted) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
 
 signoff reads each entry of the pedestal row's `out_of_reach` list in the locked limits as the name of a file holding an attempt's record, while the locked file gives each attempt as a sentence. CI's `signoff run` therefore reports an error on the pedestal row ("there is no file Attempt 1: ..."), which stays open under its pending row. The locked file is not the project's to change, and the attempts are recorded in the pedestal notes above.
 
-- The on-device base-collector forward voltage reaches 0.31 V at tt and 3.5 V and 0.32 V at slow and 3.5 V (the plan allows 0.3 V, 0.4 V at -40 C).
+- The on-device base-collector forward voltage reaches 0.304 V at tt and 3.5 V and 0.323 V at slow and 3.5 V (the plan allows 0.3 V, 0.4 V at -40 C; stress bench, `make corners` on the three extracted blocks).
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
-- A full-scale step that arrives during a hold takes Q5 to 1.50 V at the fast corner at -40 C and 3.5 V (droop bench), which is the plan's 30 mV margin used up.
-- The watchdog enable is tied in three places that write the same two lines: `benches/circuit.inc`, `benches/core_feedthrough.sp` and `watchdog()` in `shroudhold/blocks.py`. The record and watchdog posts also both default their read-out offset to 4.5 ns. These were found after the last CI run and are left for a commit of their own, with its own CI run.
+- A full-scale reversal with a 50 ps edge that arrives at the end of a hold takes Q5 to 1.548 V at the fast corner at -40 C and 3.5 V (droop bench, `make corners` on the three extracted blocks), 48 mV past the 1.5 V rating for about 30 ps. The same bench with th_inbuf and th_outbuf as schematics read 1.560 V, so the extraction does not cause it; on the core before the watchdog it read 1.50 V. That edge slews 10 V/ns a side, where a full-scale 47 MHz sine slews 0.15 V/ns. The vce row, judged in steady clocked operation, reads at most 1.25 V.
 - CI's `make test` took 2183 s on the present circuit (commit 32742c7, clean clone, nothing else running), over its 30-minute aim. The whole IP's specification check ends with the two 64-sample records, which signoff starts last because it follows the order of the specification's rows, and each record run writes about 290 MB of waveforms.
-- After a clock stopped in hold for 40 ns restarts, the first sample lies 0.50 to 0.76 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
+- After a clock stopped in hold for 40 ns restarts, the first sample lies 0.43 to 0.71 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level, `make corners` on the three extracted blocks). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
 - The watchdog's shortest firing time, 10.3 ns at the fast corner, sets the lowest clock rate at 48.4 MS/s with a 50 % duty cycle.
-- At twice full scale the off switch junctions come 16 mV forward at the fast corner (stress bench, over-range figures). An input clamp is a known later addition.
+- At twice full scale the off switch junctions come 34 mV forward at the fast corner (stress bench, over-range figures, `make corners` on the three extracted blocks; 16 mV before the buffers were drawn). An input clamp is a known later addition.
 - On an earlier draft of the core, signoff's DRC passed a 0.20 um Metal1 space between two lines wider than 0.3 um over a 1.2 um run, where the kit's M1.e asks 0.22 um. The present layout does not reproduce it, so nothing stands open under it. The layout script's own figure reads 0.325 um on Metal1 (inside the kit's npn13G2v cell) and at least 0.50 um on Metal2 to 5.

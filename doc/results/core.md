@@ -12,18 +12,18 @@ The command exited with status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| hold-mode feedthrough attenuation, 1 Vpp differential at 47 MHz, extracted core | at least 60 | 89.417 | dB | slow | 89.417 | 95.053 | met on the schematic |
-| 1 V differential step acquired to within 0.5 mV, from the track edge, extracted core | at most 4 | 3.5147 | ns | slow | 2.6161 | 3.5147 | met on the schematic |
-| largest differential droop over a 5 ns hold at either full-scale level, extracted core, both temperature ends | at most 1 | 0.64741 | mV | slow temp=125 | 0.1034 | 0.64741 | met on the schematic |
-| stretch: feedthrough attenuation at 47 MHz | at least 70 | 89.417 | dB | slow | 89.417 | 95.053 | met on the schematic (stretch) |
+| hold-mode feedthrough attenuation, 1 Vpp differential at 47 MHz, extracted core | at least 60 | 88.044 | dB | slow | 88.044 | 93.823 | met on the schematic |
+| 1 V differential step acquired to within 0.5 mV, from the track edge, extracted core | at most 4 | 3.6599 | ns | slow | 2.7304 | 3.6599 | met on the schematic |
+| largest differential droop over a 5 ns hold at either full-scale level, extracted core, both temperature ends | at most 1 | 0.59982 | mV | slow temp=125 | 0.12035 | 0.59982 | met on the schematic |
+| stretch: feedthrough attenuation at 47 MHz | at least 70 | 88.044 | dB | slow | 88.044 | 93.823 | met on the schematic (stretch) |
 
 ## Each row at each corner
 
-- row feedthrough, met on the schematic: 89.41706 dB (at least 60) at slow; 3 values from 89.417 to 95.053
-- row acquisition, met on the schematic: 3.51469 ns (at most 4) at slow; 3 values from 2.6161 to 3.5147
-- row droop, met on the schematic: 0.647405 mV (at most 1) at slow temp=125; 6 values from 0.1034 to 0.64741
-- row feedthrough_70, met on the schematic: 89.41706 dB (at least 70) at slow; 3 values from 89.417 to 95.053
-- Not a sign-off. Schematic of th_bias, th_clkshift, th_inbuf, th_outbuf; runs in build/signoff/shroudhold.sim.feedthrough+acquire+droop/spec
+- row feedthrough, met on the schematic: 88.04362 dB (at least 60) at slow; 3 values from 88.044 to 93.823
+- row acquisition, met on the schematic: 3.659862 ns (at most 4) at slow; 3 values from 2.7304 to 3.6599
+- row droop, met on the schematic: 0.599822 mV (at most 1) at slow temp=125; 6 values from 0.12035 to 0.59982
+- row feedthrough_70, met on the schematic: 88.04362 dB (at least 70) at slow; 3 values from 88.044 to 93.823
+- Not a sign-off. Schematic of th_bias, th_clkshift; runs in build/signoff/shroudhold.sim.feedthrough+acquire+droop/spec
 - SIGNOFF PASS th_core: 6 passed; not applicable: lef, rebuilt, goals
 
 ## Replica mid-nodes

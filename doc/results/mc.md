@@ -12,19 +12,19 @@ The command exited with status 1. Every row was measured, so the status reports 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential hold step before trim, mean and 3 sigma over the mismatch run | at least -2, at most 2 | -4.4413 | mV | fast, 3sigma of 30 samples | -4.4413 | 3.9136 | missed on the schematic |
+| differential hold step before trim, mean and 3 sigma over the mismatch run | at least -2, at most 2 | 3.2397 | mV | fast, 3sigma of 30 samples | -3.1923 | 3.2397 | missed on the schematic |
 
 ## Each row at each corner
 
-- pedestal tt mismatch: ped_mv=-2.4514..3.1094(sigma 1.35), vce_max_v=1.0516..1.0687(sigma 0.00463), vce_max_hv_v=1.4256..1.4596(sigma 0.00889)
-- pedestal slow mismatch: ped_mv=-2.3568..3.3431(sigma 1.22), vce_max_v=1.0934..1.1065(sigma 0.00367), vce_max_hv_v=1.4502..1.5038(sigma 0.0124)
-- pedestal fast mismatch: ped_mv=-2.4306..2.8951(sigma 1.39), vce_max_v=0.97979..1.0081(sigma 0.00707), vce_max_hv_v=1.4662..1.4976(sigma 0.00887)
-- row pedestal, missed on the schematic: -4.441261 mV (at least -2, at most 2) at fast, 3sigma of 30 samples; 6 values from -4.4413 to 3.9136, 6 outside
-- Not a sign-off. Schematic of th_bias, th_clkshift, th_inbuf, th_outbuf; runs in build/signoff/shroudhold.sim.pedestal/spec
+- pedestal tt mismatch: ped_mv=-2.766..1.6701(sigma 1.07), vce_max_v=1.0403..1.0626(sigma 0.0056), vce_max_hv_v=1.4212..1.4538(sigma 0.00832)
+- pedestal slow mismatch: ped_mv=-2.3645..1.6776(sigma 0.966), vce_max_v=1.0845..1.0973(sigma 0.00336), vce_max_hv_v=1.4523..1.4821(sigma 0.00753)
+- pedestal fast mismatch: ped_mv=-2.9371..1.5267(sigma 1.07), vce_max_v=0.97072..1.0046(sigma 0.00802), vce_max_hv_v=1.423..1.4558(sigma 0.00807)
+- row pedestal, missed on the schematic: 3.239728 mV (at least -2, at most 2) at fast, 3sigma of 30 samples; 6 values from -3.1923 to 3.2397, 6 outside
+- Not a sign-off. Schematic of th_bias, th_clkshift; runs in build/signoff/shroudhold.sim.pedestal/spec
 
 ## Feedthrough under mismatch
 
-The whole IP's feedthrough testbench runs over mismatch samples with the same fixed seeds as the pedestal, under the configuration `signoff/mismatch/feedthrough.toml`, which adds its row feedthrough_mc (at least 60 dB at every sample) to the whole IP's and stays outside CI. th_core is the extracted core, and th_bias, th_clkshift, th_inbuf and th_outbuf are schematics. Each sample's figures are read from its own post log, `feedthrough/CORNER_sample_N/post.log` in the run folder. A sample whose post fails one of its own checks, or cannot measure its figures, gives no figure and is counted and listed below with the reason from that log.
+The whole IP's feedthrough testbench runs over mismatch samples with the same fixed seeds as the pedestal, under the configuration `signoff/mismatch/feedthrough.toml`, which adds its row feedthrough_mc (at least 60 dB at every sample) to the whole IP's and stays outside CI. The run simulated the extracted core and buffers, with th_bias and th_clkshift as schematics. Each sample's figures are read from its own post log, `feedthrough/CORNER_sample_N/post.log` in the run folder. A sample whose post fails one of its own checks, or cannot measure its figures, gives no figure and is counted and listed below with the reason from that log.
 
 Written by `scripts/record.py` from this run:
 
@@ -38,9 +38,9 @@ Sigma is the sample standard deviation, and the worst is the least attenuation. 
 
 | corner | samples | with a figure | mean (dB) | sigma (dB) | worst (dB) | under 60 dB | under 65 dB | in-phase mean (ppm) | in-phase sigma (ppm) | quadrature mean (ppm) | quadrature sigma (ppm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 30 | 30 | 77.17 | 6.31 | 66.02 (sample 24) | 0 | 0 | -74.6 | 192.9 | -37.8 | 31.0 |
-| slow | 30 | 30 | 77.82 | 8.13 | 64.98 (sample 24) | 0 | 1 | -87.4 | 213.4 | 12.3 | 22.0 |
-| fast | 30 | 30 | 79.63 | 8.21 | 67.61 (sample 24) | 0 | 0 | -38.8 | 171.0 | -5.1 | 34.9 |
+| tt | 30 | 30 | 76.26 | 7.41 | 64.26 (sample 29) | 0 | 1 | 30.3 | 260.4 | -45.8 | 34.5 |
+| slow | 30 | 30 | 77.26 | 9.77 | 62.85 (sample 29) | 0 | 1 | 28.4 | 291.7 | 13.1 | 23.5 |
+| fast | 30 | 30 | 76.91 | 6.84 | 65.62 (sample 29) | 0 | 0 | 40.6 | 227.9 | -37.3 | 40.2 |
 
 ### Samples without a figure
 
@@ -50,16 +50,16 @@ Every sample gave a figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| hold-mode feedthrough attenuation, 1 Vpp differential at 47 MHz, extracted core | at least 60 | 89.404 | dB | slow | 89.404 | 95.146 | met on the schematic |
-| stretch: feedthrough attenuation at 47 MHz | at least 70 | 89.404 | dB | slow | 89.404 | 95.146 | met on the schematic (stretch) |
-| hold-mode feedthrough attenuation at 47 MHz over the fixed-seed mismatch samples, extracted core | at least 60 | 64.977 | dB | slow sample 24 | 64.977 | 107.96 | met on the schematic |
+| hold-mode feedthrough attenuation, 1 Vpp differential at 47 MHz, extracted core | at least 60 | 88.044 | dB | slow | 88.044 | 93.823 | met on the schematic |
+| stretch: feedthrough attenuation at 47 MHz | at least 70 | 88.044 | dB | slow | 88.044 | 93.823 | met on the schematic (stretch) |
+| hold-mode feedthrough attenuation at 47 MHz over the fixed-seed mismatch samples, extracted core | at least 60 | 62.855 | dB | slow sample 29 | 62.855 | 96.464 | met on the schematic |
 
 ### Each row at each corner
 
-- feedthrough tt mismatch: mid_p1a_track_v=2.2107..2.2583(sigma 0.0111), mid_p1b_track_v=1.8532..1.9035(sigma 0.0113), mid_p1a_hold_v=2.2802..2.3299(sigma 0.0114), mid_p1b_hold_v=1.8818..1.9372(sigma 0.0121), mid_n1a_hold_v=2.2821..2.3341(sigma 0.0119), mid_n1b_hold_v=1.8873..1.941(sigma 0.0122), atten_db=66.015..92.2(sigma 6.31), tone_out_uv=12.269..250.05(sigma 58.7), tone_in_v=0.49978..0.49979(sigma 1.98e-06), inphase_ppm=-500.29..291.28(sigma 193), quadrature_ppm=-87.295..13.985(sigma 31), q5_off_margin_v=1.2454..1.3438(sigma 0.026), sink_headroom_v=0.37902..0.49975(sigma 0.0304), vce_max_v=1.2029..1.2847(sigma 0.0153), vce_max_hv_v=1.4472..1.4751(sigma 0.00727)
-- feedthrough slow mismatch: mid_p1a_track_v=1.8946..1.9358(sigma 0.0101), mid_p1b_track_v=1.3991..1.4369(sigma 0.0093), mid_p1a_hold_v=1.9712..2.0075(sigma 0.00966), mid_p1b_hold_v=1.4289..1.4668(sigma 0.00961), mid_n1a_hold_v=1.9696..2.0142(sigma 0.0107), mid_n1b_hold_v=1.4286..1.4759(sigma 0.0104), atten_db=64.977..95.008(sigma 8.13), tone_out_uv=8.8798..281.82(sigma 70), tone_in_v=0.49981..0.49982(sigma 1.08e-06), inphase_ppm=-561.64..313.38(sigma 213), quadrature_ppm=-20.189..49.849(sigma 22), q5_off_margin_v=1.1723..1.2539(sigma 0.023), sink_headroom_v=0.25507..0.33034(sigma 0.0223), vce_max_v=1.2497..1.2943(sigma 0.00806), vce_max_hv_v=1.4505..1.5043(sigma 0.0118)
-- feedthrough fast mismatch: mid_p1a_track_v=2.5651..2.6301(sigma 0.0138), mid_p1b_track_v=2.3789..2.4484(sigma 0.0148), mid_p1a_hold_v=2.6385..2.705(sigma 0.0142), mid_p1b_hold_v=2.4131..2.4899(sigma 0.0156), mid_n1a_hold_v=2.6414..2.709(sigma 0.0147), mid_n1b_hold_v=2.4204..2.4912(sigma 0.0155), atten_db=67.611..107.96(sigma 8.21), tone_out_uv=1.9987..208.08(sigma 51.5), tone_in_v=0.49967..0.4998(sigma 2.29e-05), inphase_ppm=-414.31..275.84(sigma 171), quadrature_ppm=-72.656..51.5(sigma 34.9), q5_off_margin_v=1.3067..1.4431(sigma 0.0323), sink_headroom_v=0.5526..0.67795(sigma 0.0266), vce_max_v=1.1242..1.2309(sigma 0.0193), vce_max_hv_v=1.4753..1.5092(sigma 0.00892)
-- row feedthrough, met on the schematic: 89.40445 dB (at least 60) at slow; 3 values from 89.404 to 95.146
-- row feedthrough_70, met on the schematic: 89.40445 dB (at least 70) at slow; 3 values from 89.404 to 95.146
-- row feedthrough_mc, met on the schematic: 64.97674 dB (at least 60) at slow sample 24; 90 values from 64.977 to 107.96
-- Not a sign-off. Schematic of th_bias, th_clkshift, th_inbuf, th_outbuf; runs in build/signoff/feedthrough.sim.feedthrough/spec
+- feedthrough tt mismatch: mid_p1a_track_v=2.2045..2.2594(sigma 0.0138), mid_p1b_track_v=1.8496..1.901(sigma 0.0119), mid_p1a_hold_v=2.2768..2.3266(sigma 0.012), mid_p1b_hold_v=1.8786..1.9287(sigma 0.0117), mid_n1a_hold_v=2.2821..2.3344(sigma 0.0123), mid_n1b_hold_v=1.884..1.9392(sigma 0.0119), atten_db=64.26..88.946(sigma 7.41), tone_out_uv=17.844..306.06(sigma 80.3), tone_in_v=0.4998..0.49981(sigma 1.69e-06), inphase_ppm=-508.41..591.71(sigma 260), quadrature_ppm=-157.7..9.6659(sigma 34.5), q5_off_margin_v=1.2536..1.34(sigma 0.0243), sink_headroom_v=0.37965..0.4998(sigma 0.0303), vce_max_v=1.1955..1.2328(sigma 0.00719), vce_max_hv_v=1.448..1.4777(sigma 0.00787)
+- feedthrough slow mismatch: mid_p1a_track_v=1.9154..1.9729(sigma 0.0136), mid_p1b_track_v=1.4214..1.4637(sigma 0.0103), mid_p1a_hold_v=1.9921..2.0346(sigma 0.0112), mid_p1b_hold_v=1.453..1.4903(sigma 0.00999), mid_n1a_hold_v=1.9971..2.0437(sigma 0.0112), mid_n1b_hold_v=1.4593..1.5024(sigma 0.0103), atten_db=62.855..96.464(sigma 9.77), tone_out_uv=7.5096..359.83(sigma 94.1), tone_in_v=0.49983..0.49984(sigma 1.05e-06), inphase_ppm=-539.71..717.62(sigma 292), quadrature_ppm=-57.112..52.062(sigma 23.5), q5_off_margin_v=1.1866..1.2673(sigma 0.0218), sink_headroom_v=0.25549..0.33041(sigma 0.0222), vce_max_v=1.2403..1.2547(sigma 0.00378), vce_max_hv_v=1.4788..1.5078(sigma 0.00718)
+- feedthrough fast mismatch: mid_p1a_track_v=2.5237..2.5967(sigma 0.0174), mid_p1b_track_v=2.3425..2.41(sigma 0.0161), mid_p1a_hold_v=2.6009..2.6681(sigma 0.0156), mid_p1b_hold_v=2.3774..2.4453(sigma 0.0159), mid_n1a_hold_v=2.6061..2.6767(sigma 0.0153), mid_n1b_hold_v=2.3825..2.4548(sigma 0.0145), atten_db=65.615..87.1(sigma 6.84), tone_out_uv=22.071..261.83(sigma 69.8), tone_in_v=0.49978..0.49982(sigma 6.75e-06), inphase_ppm=-432.64..494.12(sigma 228), quadrature_ppm=-174.08..29.028(sigma 40.2), q5_off_margin_v=1.3052..1.4311(sigma 0.0303), sink_headroom_v=0.55372..0.67803(sigma 0.0264), vce_max_v=1.1199..1.1756(sigma 0.0106), vce_max_hv_v=1.434..1.4645(sigma 0.00796)
+- row feedthrough, met on the schematic: 88.04362 dB (at least 60) at slow; 3 values from 88.044 to 93.823
+- row feedthrough_70, met on the schematic: 88.04362 dB (at least 70) at slow; 3 values from 88.044 to 93.823
+- row feedthrough_mc, met on the schematic: 62.85463 dB (at least 60) at slow sample 29; 90 values from 62.855 to 96.464
+- Not a sign-off. Schematic of th_bias, th_clkshift; runs in build/signoff/feedthrough.sim.feedthrough/spec
