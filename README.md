@@ -95,7 +95,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | fault | configuration | caught by |
 |---|---|---|
-| Q5 collectors on VCC, the textbook follower, in the cell, the drawn core and the probes | whole IP | `vce` row (1.63 to 1.74 V against 1.5 V, extracted core, from `signoff sim signoff/shroudhold.toml stress --corner tt,slow,fast` on a patched copy of the core before the replica array was redrawn; the patch was rebuilt for the present core and is caught again in CI's `signoff run`) |
+| Q5 collectors on VCC, the textbook follower, in the cell, the drawn core and the probes | whole IP | `vce` row: 1.65 to 1.69 V against 1.5 V at five of the six corner and supply points in CI's `signoff run` on the three extracted blocks, but at slow and 3.5 V the faulted copy finds no operating point, so the row errors and the fault stands open in `signoff/pending` as a listed miss (design notes) |
 | delta-Vbe resistor of the reference drawn at the wrong length | whole IP | `bias_flat` row |
 | input buffer's degeneration drawn at the load's width, in the cell and in its layout script | whole IP | `model_sfdr` row, through the model's run of the extracted th_inbuf |
 | replica strings tapped onto their own side's A, past their top track and R_X | drawn core | LVS |

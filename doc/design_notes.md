@@ -280,6 +280,10 @@ Attempts, each on the buffer's bench at 48.4375 MHz and slow, with th_bias as a 
 
 The 5 um cascodes' gain of 2.2 dB at an unchanged width and with no change of current suggests that the wide fingers' own small-signal behaviour at the pair's collectors, not their bias, costs the rest. Not tried yet: fingers of 10 to 25 um, which would take the extracted block from 33 devices to several hundred and slow every whole-IP bench, and an NB or VCAS reference of the buffer's own finger width, which would move the core's 5 um-finger sinks as well.
 
+## Collector fault's operating point with the buffer extracted
+
+The first `.ci/run` on the three extracted blocks failed on the planted fault that returns Q5's collectors to VCC: five of the stress bench's six corner and supply points read 1.65 to 1.69 V against the 1.5 V row, but at slow and 3.5 V the faulted copy stopped in the harness's pseudo-transient operating point ("Transient op failed, timestep too small"), so the vce row errored there and signoff counts the fault as not caught. Rerun on its own, the faulted deck fails the same way in 5 s; it converges with th_inbuf as a schematic, with the extracted th_inbuf's wiring capacitors removed, and with the operating point taken in 0.2 ns or 2 ns steps (400 ns, 100 ns ramp) instead of 1 ns steps, and it fails with a 20 ns ramp, with no ramp, and with `optran 0 0 0` in place of `optran 1 0 0`. A 0.2 ns step moves the unfaulted circuit's operating point by up to 3.3 mV (the clock shifter's node DA, stress bench at tt, slow and fast and 3.5 V), so the pseudo-transient does not end on one point, and changing it would move every figure of this release. The harness keeps its 1 ns step, and the fault stands open in `signoff/pending` as a listed miss until an operating point is found that both circuits reach from any step.
+
 ## Output buffer's substrate ring and the rail
 
 The first drawing of th_outbuf closed its substrate ring at the end of the follower row, 144.6 um from the left edge, while the rail's resistor stands at 151 um, right of the sinks. signoff's LVS reported the ports VCC and VSS shorted, on the substrate's net. The ring now closes past the row or past the resistor, whichever reaches further (157.6 um), and LVS matches. Moving the ring's edge back in a copy of the project brought the short back; the path of the short through the extracted substrate was not traced.
