@@ -296,6 +296,10 @@ The drawing scripts print the largest distance from N+ active to a substrate tie
 
 With the input buffer extracted the two 64-sample records end CI's critical path. Their largest step was 10 ps, set by `tran 10p 745n`; with `tran 20p 745n` the record at tt on the schematic buffers and the extracted core read SFDR 65.86 dB against 65.96 dB and SNDR 65.82 dB against 65.93 dB, in 212 s against 345 s, and the Nyquist record SFDR 62.01 dB against 61.89 dB, in 280 s against 441 s. Both differences are a tenth of the SFDR's 5.9 dB margin at tt. The pedestal bench at `tran 20p 112n` read -0.0961 mV against -0.0945 mV at tt, in 50 s against 93 s. Its 50 ps step had stopped one mismatch sample with "Timestep too small" (above); at 20 ps, `make mc` on the three extracted blocks ran all 30 samples at each corner.
 
+## Python packages on an externally managed Python
+
+On this machine's system Python, a plain `python3 -m pip install` of the project's packages is refused with "externally-managed-environment": the Python marks itself as managed by the distribution (PEP 668). `.ci/run` runs under `set -e`, so the refusal alone stops CI before `make test`. The cause is the distribution's marker, not the packages. The fix: `.ci/run` tries the plain install first and, only when it is refused, installs the same packages again with `--break-system-packages` (commit a510bfa). In the CI run of a510bfa on a clean clone with an empty HOME the plain install was refused, with pip's PEP 668 note in the log, the fallback installed the packages, and the run went on to exit 0.
+
 ## Open items
 
 These were seen in the corner runs of the circuit as it stands (th_inbuf, th_core and th_outbuf extracted) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
