@@ -199,3 +199,9 @@ causes. The fixes below are in the circuit, and the figures come from the benche
      - The bench takes the landed fan-out, with the watchdog's own 0.45 NB units and 0.3 PB units,
        and the top's wire loads on NB, PB and VCAS
      - ``startup.t_start_us`` at every corner
+   * - DS-1
+     - The datasheet allowed 50 MS/s, which the watchdog cuts short with fast cold transistors, and
+       named no start-up ramp
+     - minor
+     - CLK is 100 MS/s, and the start-up names its 1 us ramp
+     - Datasheet, "Using the track-and-hold"

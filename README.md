@@ -42,7 +42,7 @@ The figures come from runs of the circuit of this commit: feedthrough, acquisiti
 | power (mW) | at most 70 at tt | 55.6 | 45.0 | 68.2 | extracted, make corners | met |
 | SNDR of the record (dB) | at least 56 | 65.9 | 67.4 | 65.0 | extracted, make corners | met (sampling_tt, sampling) |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | schematic th_bias, signoff sim bias_loop | met |
-| reference start-up, loaded by the landed fan-out (us) | at most 2 | 0.094 | 0.168 | 0.105 | schematic th_bias, signoff sim startup | met |
+| reference start-up after a 1 us supply ramp, loaded by the landed fan-out (us) | at most 2 | 0.094 | 0.168 | 0.105 | schematic th_bias, signoff sim startup | met |
 | core alone, feedthrough (dB) | at least 60 | 89.5 | 89.3 | 95.9 | extracted core alone, make core | met |
 | model feedthrough error (dB) | at most 3 | 0.49 | 1.22 | 2.09 | model against extracted, make model | met |
 | stretch: feedthrough (dB) | at least 70 | 90.3 | 88.0 | 93.8 | extracted, make corners | met |
@@ -77,7 +77,7 @@ The straps of a replica string add at most 0.31 fF to a mid-node beyond its two 
 
 ![th_outbuf layout, drawn by layout/th_outbuf.py](doc/th_outbuf_layout.png)
 
-One row of the specification is not met. The pedestal stands open in `signoff/pending` after three recorded attempts with its best figure, and the locked limits mark it out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present circuit the 30 samples a corner give a sigma of 0.97 to 1.07 mV and a mean plus 3 sigma of +3.24 mV at fast. The run before the buffers were drawn gave 1.22 to 1.39 mV and -4.44 mV on the same core: the extracted th_inbuf comes before the core in the netlist and holds other instances than its schematic, which changes the draws of every later instance, so the smaller sigma is a change of draws and not of the circuit. On the core before the replica array was redrawn the sigma was 1.07 to 1.16 mV. The design notes give the budget and the attempts.
+One row of the specification is not met. The pedestal stands open in `signoff/pending` after three recorded attempts with its best figure, and the locked limits mark it out of reach. The pedestal is out of reach in this switch under the kit's mismatch model, which draws every npn13G2 instance's area with a 10 % sigma. Each Nx=1 unit of Q5 moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, schematic core), and the four units a side that acquisition needs set a floor of 0.93 mV of sigma. On the present circuit the 30 samples a corner give a sigma of 0.97 to 1.07 mV and a mean plus 3 sigma of +3.24 mV at fast. The run before the buffers were drawn gave 1.22 to 1.39 mV and -4.44 mV on the same core: the extracted th_inbuf comes before the core in the netlist and holds other instances than its schematic, which changes the draws of every later instance, so the smaller sigma is a change of draws and not of the circuit. On the core before the replica array was redrawn the sigma was 1.07 to 1.16 mV. The design notes give the budget, and `doc/attempts/` holds a record of each of the three attempts, the third with the floor.
 
 The stretch row for the SFDR near Nyquist, which gates nothing, has been missed at tt and slow since the buffers were drawn: 59.5 and 56.1 dB against 60 dB (60.7 dB at fast), where the schematic buffers read 61.9, 60.9 and 60.9 dB. The largest spur is the input buffer's third harmonic, and it comes from the wide MOS fingers that keep the extracted buffer small, not from its wiring; the record at 10.9375 MHz lost 4.4 dB at slow as well, and its worst corner keeps 5.3 dB of margin. The design notes give the diagnosis and three attempts that did not restore it.
 
@@ -152,7 +152,7 @@ signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS its
 | `layout/th_core.py`, `layout/th_inbuf.py`, `layout/th_outbuf.py` | the scripts that draw the switch core, the input buffer and the output followers |
 | `layout/drawing.py` | what the three scripts share: placing a kit PCell, writing Magic's commands, the printed figures and the picture |
 | `tests/` | pytest tests of the measurement code, the model, the scripts and the probe generator, `tests/cases/` their inputs, `tests/faults/` the planted faults |
-| `signoff/` | the configurations of the whole IP and of the three drawn blocks, their locked limits and the open items; outside CI, `signoff/crossings/` the crossings, `signoff/mismatch/` the feedthrough under mismatch and `signoff/model/` the 5 MHz feedthrough point |
+| `signoff/` | the configurations of the whole IP and of the three drawn blocks, their locked limits, the locked limits of th_bias and th_clkshift, which get a configuration when they are drawn, and the open items; outside CI, `signoff/crossings/` the crossings, `signoff/mismatch/` the feedthrough under mismatch and `signoff/model/` the 5 MHz feedthrough point |
 | `scripts/nodesets.py` | writes `benches/nodeset.inc` from the operating point of the `operating_point` bench |
 | `scripts/probes.py` | writes `benches/probes.inc`, a collector-emitter probe for every bipolar instance of the cells |
 | `scripts/record.py` | writes a sweep's rows into `doc/results/` |
@@ -160,4 +160,4 @@ signoff runs the kit's KLayout DRC deck, Magic's extraction and netgen's LVS its
 | `scripts/midnodes.py` | prints each replica mid-node's capacitance from the core's extraction |
 | `scripts/progress.py` | prints one line per finished run of a long target |
 | `scripts/datasheet.py` | draws the datasheet's plots into `doc/plots/` |
-| `doc/` | the datasheet, design notes, the design review record, the recorded sweeps (`results/`) and the plots (`plots/`) |
+| `doc/` | the datasheet, design notes, the design review record, the recorded sweeps (`results/`), the plots (`plots/`) and the records of the pedestal's attempts (`attempts/`) |

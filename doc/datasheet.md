@@ -11,7 +11,7 @@ The IP runs from one 3.1 to 3.5 V supply over -40 to 125 C and takes the convert
 | VCC | supply | 3.3 V (3.1 to 3.5 V) |
 | VSS | supply | 0 V, substrate |
 | VINP, VINN | analog input | 1.60 V common mode (±50 mV), 1 Vpp differential full scale |
-| CLK, CLKB | clock input | complementary 1.2 V CMOS (1.08 to 1.32 V swing), 50 to 100 MS/s, 50 % duty |
+| CLK, CLKB | clock input | complementary 1.2 V CMOS (1.08 to 1.32 V swing), 100 MS/s, 50 % duty |
 | WDEN | static input | watchdog enable, tie to VCC; low disables the watchdog (test only) |
 | VOUTP, VOUTN | analog output | common mode about 1.13 V at 3.3 V and 27 C, 1 Vpp differential full scale, gain +1.0 |
 
@@ -19,7 +19,7 @@ The input buffer presents the bases of its input pair, and you can drive it from
 
 ## Using the track-and-hold
 
-The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.7 ns of the rising CLK edge (3.66 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.15 to 0.26 ns (`make corners`). The reference starts by itself within 0.17 us after the supply is up.
+The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.7 ns of the rising CLK edge (3.66 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.15 to 0.26 ns (`make corners`). After a 1 us supply ramp, the reference settles within 0.17 us of the supply passing 95 % at the three corners, and within 0.28 us with slow transistors at 3.1 V and 125 C (`make crossings`). A faster supply ramp takes longer.
 
 A held value cannot be kept indefinitely. The hold nodes droop by the output followers' base current, and a long enough hold would take the switch device Q5 past the 1.5 V rating of npn13G2. The clock shifter therefore holds a watchdog. When CLK stays low for longer than its firing time, it puts the switch back into track, and the next CLK high releases it, so the first hold after a restart is a normal one. The figures below come from `make corners` (extracted); the first sample is read with a full-scale input held at a fixed level.
 
@@ -29,7 +29,7 @@ A held value cannot be kept indefinitely. The hold nodes droop by the output fol
 | largest npn13G2 Vce from the hold edge, clock stopped in hold with a full-scale 47 MHz input (V) | 1.43 | 1.40 | 1.36 |
 | first sample after a 40 ns stop, against the sample taken at the stop (mV) | -0.58 | -0.71 | -0.43 |
 
-Every hold shorter than the shortest firing time, 10.3 ns at the fast corner, is kept, so with a 50 % duty cycle you must clock the IP at 48.4 MS/s or faster, and 50 MS/s leaves a small margin. The sign-off holds the firing time to at least 7.5 ns, one and a half normal holds, at every corner. A clock driver that stops with both inputs low is also safe, because the clock shifter then selects track. WDEN enables the watchdog and must be tied to VCC in use. The feedthrough testbenches hold WDEN low, because their 42.6 ns hold would otherwise end in track, and a normal 5 ns hold never reaches the watchdog, so the switch they measure is the switch in use. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.74 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
+With fast transistors at -40 C and 3.5 V the firing time is shorter than at the fast corner, and a 50 MS/s clock at 50 % duty fails there, because the watchdog ends each 10 ns hold before CLK rises. Clock the IP at 100 MS/s. The sign-off holds the firing time to at least 7.5 ns, one and a half normal holds, at every corner. A clock driver that stops with both inputs low is also safe, because the clock shifter then selects track. WDEN enables the watchdog and must be tied to VCC in use. The feedthrough testbenches hold WDEN low, because their 42.6 ns hold would otherwise end in track, and a normal 5 ns hold never reaches the watchdog, so the switch they measure is the switch in use. The IP is characterized up to full scale. At twice full scale (the stress bench's over-range case) npn13G2 devices reach 1.74 V at the slow corner, so you should clamp the input ahead of the IP where such faults can occur.
 
 The differential pedestal (hold step) is a fixed offset on each die, set mostly by device mismatch. It is not trimmed inside the IP, so you must remove it with the converter's own offset calibration.
 
@@ -96,7 +96,7 @@ Each figure is labelled by its source: "extracted" means the whole IP with the e
 | power (mW) | at most 70 at tt | 55.6 | 45.0 | 68.2 | 55.6 at tt | extracted, make corners | met |
 | SNDR, 10.9375 MHz, 64 samples (dB) | at least 56 | 65.9 | 67.4 | 65.0 | 65.0 at fast | extracted, make corners | met |
 | reference loop margin (dB) | at least 6 | 9.18 | 9.24 | 8.84 | 8.84 at fast | schematic, signoff sim bias_loop | met |
-| reference start-up, loaded by the landed fan-out (us) | at most 2 | 0.094 | 0.168 | 0.105 | 0.168 at slow | schematic, signoff sim startup | met |
+| reference start-up after a 1 us supply ramp, loaded by the landed fan-out (us) | at most 2 | 0.094 | 0.168 | 0.105 | 0.168 at slow | schematic, signoff sim startup | met |
 | core alone, feedthrough at 47 MHz (dB) | at least 60 | 89.5 | 89.3 | 95.9 | 89.3 at slow | extracted core alone, make core | met |
 | model against transistors, feedthrough (dB) | at most 3 | 0.49 | 1.22 | 2.09 | 2.09 at fast | model and extracted, make model | met |
 | stretch: feedthrough at 47 MHz (dB) | at least 70 | 90.3 | 88.0 | 93.8 | 88.0 at slow | extracted, make corners | met |

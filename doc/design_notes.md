@@ -175,15 +175,9 @@ The hold edge itself sets most of it. At tt the hold node rises about 77 mV in c
 | one output follower | +10 % of the area of its eight units | -0.146 | 2 | 0.07 |
 | one replica junction | +10 % of its area | -0.002 | 80 | 0.02 |
 
-The shares add to 1.28 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. Dividing that share by the square root of 8 by hand brings the budget to about 1.16 mV, against the 1.37 mV that the 30 samples of `make mc` at tt gave on the extracted core. On the core before its replica array was redrawn the same budget came to about 1.15 mV and matched the 1.155 mV of its samples. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1 below).
+The shares add to 1.28 mV in root sum of squares. The kit draws Q6's length once for the whole ng=8 instance of the schematic, while the extracted core holds eight single-finger devices that draw their lengths apart, which divides that share by the square root of 8 there. Dividing that share by the square root of 8 by hand brings the budget to about 1.16 mV, against the 1.37 mV that the 30 samples of `make mc` at tt gave on the extracted core. On the core before its replica array was redrawn the same budget came to about 1.15 mV and matched the 1.155 mV of its samples. Q5's share is its base-emitter depletion charge from the 1.55 V B5 step, which the off Q5 needs to stay reverse biased at -40 C, so four units set a floor of 0.93 mV of sigma (3 sigma 2.8 mV) before anything else. The target was added with the present core, so the first cut has no budget from it. Its pedestal sigma was 1.46 mV at tt over 21 samples (attempt 1).
 
-Three attempts were made on the row.
-
-1. Eight Nx=1 Q5 units with B5-driven replicas (first cut): sigma 1.46 mV at tt over 21 samples, and the operating point failed at 125 C.
-2. Replicas driven from A, four Q5 and two Q7 units, R_B 2 um wide: sigma 1.15 mV at tt on the extracted core (mean minus 3 sigma -3.65 mV).
-3. A clock shifter with a weak SAMP sink and a replica steering pair that lets SAMP fall only after HOLD has turned a Q6-like device on. The common-mode hold step fell from 77 mV to 5 mV and the tail stayed near 0.7 V, but the Q7 and Q6 sensitivities stayed at 0.32 mV (one unit, +10 %) and 0.42 mV (+1 % width). Their difference appears 0.10 to 0.15 ns after the edge, while Q6 and Q7 share the tail and B5 moves by R_B times the shift of Q6's current before Q5 turns off. The pair also latched with both clock inputs stopped low, so it was not kept.
-
-Q5 with one, two or three units would bring the floor down to 0.45, 0.64 or 0.78 mV, but acquisition then takes 11.7 or 6.8 ns at tt with one or two units, and 4.46 ns at the fast corner with three. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The row stays open at its best figure.
+Three attempts were made on the row, and each is recorded with its figures in `doc/attempts/pedestal_1.md`, `pedestal_2.md` and `pedestal_3.md`, the third with the floor. The row stays open at its best figure.
 
 ## Small-signal runs after the pseudo-transient operating point
 
@@ -304,14 +298,12 @@ On this machine's system Python, a plain `python3 -m pip install` of the project
 
 These were seen in the corner runs of the circuit as it stands (th_inbuf, th_core and th_outbuf extracted) and are not yet fixed. None is a row of the specification, so each is listed here with its figure.
 
-signoff reads each entry of the pedestal row's `out_of_reach` list in the locked limits as the name of a file holding an attempt's record, while the locked file gives each attempt as a sentence. CI's `signoff run` therefore reports an error on the pedestal row ("there is no file Attempt 1: ..."), which stays open under its pending row. The locked file is not the project's to change, and the attempts are recorded in the pedestal notes above.
-
 - The on-device base-collector forward voltage reaches 0.304 V at tt and 3.5 V and 0.323 V at slow and 3.5 V (the plan allows 0.3 V, 0.4 V at -40 C; stress bench, `make corners` on the three extracted blocks).
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale reversal with a 50 ps edge that arrives at the end of a hold takes Q5 to 1.548 V at the fast corner at -40 C and 3.5 V (droop bench, `make corners` on the three extracted blocks), 48 mV past the 1.5 V rating for about 30 ps. The same bench with th_inbuf and th_outbuf as schematics read 1.560 V, so the extraction does not cause it; on the core before the watchdog it read 1.50 V. That edge slews 10 V/ns a side, where a full-scale 47 MHz sine slews 0.15 V/ns. The vce row, judged in steady clocked operation, reads at most 1.25 V.
 - CI's `make test` took 2482 s on the present circuit (commit a510bfa, clean clone, empty HOME, nothing else running; 2360 s at fa4b011, which changes only docs, and 2146 s for the same circuit at 975a603), over its 30-minute aim. The whole IP's specification check, 1467 s of it, is bound by the work of its benches (about 10,200 s of ngspice runs beside the model bench's block runs, on 8 cores) rather than by the order in which signoff starts them; the pedestal's 30 mismatch samples, the stress bench and the two 64-sample records are the largest parts, and each record run writes about 150 MB of waveforms for its post.
 - After a clock stopped in hold for 40 ns restarts, the first sample lies 0.43 to 0.71 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level, `make corners` on the three extracted blocks). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
-- The watchdog's shortest firing time, 10.3 ns at the fast corner, sets the lowest clock rate at 48.4 MS/s with a 50 % duty cycle.
+- With fast transistors at -40 C and 3.5 V the watchdog fires sooner than at the fast corner, and a 50 MS/s clock at 50 % duty fails there, because the watchdog ends each 10 ns hold before CLK rises. The IP is clocked at 100 MS/s.
 - At twice full scale the off switch junctions come 34 mV forward at the fast corner (stress bench, over-range figures, `make corners` on the three extracted blocks; 16 mV before the buffers were drawn). An input clamp is a known later addition.
 - On an earlier draft of the core, signoff's DRC passed a 0.20 um Metal1 space between two lines wider than 0.3 um over a 1.2 um run, where the kit's M1.e asks 0.22 um. The present layout does not reproduce it, so nothing stands open under it. The layout script's own figure reads 0.325 um on Metal1 (inside the kit's npn13G2v cell) and at least 0.50 um on Metal2 to 5.
