@@ -125,7 +125,7 @@ The other targets run the longer sweeps. Each writes its rows, missed ones and f
 | `make blocks` | single-block benches at the corners |
 | `make crossings` | single-block benches at five crossings of the ranges, outside CI (`doc/crossings.md`) |
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit a510bfa (the circuit of this commit, with th_inbuf, th_core and th_outbuf drawn) on a clean clone with an empty HOME passed: exit 0, SIGNOFF PASS for th_core, th_inbuf and th_outbuf, and SIGNOFF OPEN for the whole IP on nothing but the rows of `signoff/pending` (the pedestal, and the collector fault as a listed miss). `make test` took 2482 s on 8 cores with nothing else running, and the whole `.ci/run` 2490 s: 72 s of unit tests, 1467 s in the specification check of `signoff run` on the whole IP, 638 s in its three planted faults, 89 s and 109 s in the core's own specification check and faults, 61 s in th_inbuf's specification check and 10 s in th_outbuf's (each block's DRC, LVS and extraction take at most 12 s more). That is 682 s over the 30-minute aim (560 s in the second run below). The first run of commit 975a603, the same circuit before CI learnt to install its Python packages where the Python marks itself externally managed, took 2146 s and failed only on the collector fault, which is now a listed miss; the 336 s between the two runs is the spread of one machine from run to run, not a change of the benches. Where the system Python refuses a plain `pip install` (pip prints its PEP 668 note into the log), `.ci/run` installs again with `--break-system-packages`. The commits after a510bfa change only the README and the design notes. A second whole `.ci/run`, of commit fa4b011 on a clean clone with an empty HOME, passed with the same verdicts (exit 0) in 2360 s of `make test`: 66 s of unit tests, 1361 s and 649 s in the whole IP's specification check and faults, 84 s and 102 s in the core's, 58 s in th_inbuf's and 11 s in th_outbuf's specification check. The commit that adds this sentence changes only the README, and `.ci/run` was not run on it. In the run of a510bfa the whole IP's benches held the cores for about 10,200 s of ngspice runs (summed from the run folders' times) beside the model bench, whose three corners run their block runs three at a time, so the specification check is bound by the work and not by the order in which signoff starts the benches: the 30 mismatch samples of the pedestal took 2014 s, the stress bench 1887 s (and the collector fault reruns it at its six supply and corner points), the Nyquist record 1364 s, the droop bench 1276 s and the 10.9 MHz record 1037 s. The two records run at a 20 ps step. The time has not been brought back under the aim; the records' saved waveforms (each run writes about 150 MB of text for the post) and the stress bench's step are the next places to look.
+CI runs `.ci/run`, which installs what it uses and calls `make test`. A whole `.ci/run` of commit 12a61e0 on a clean clone with an empty HOME passed: exit 0, SIGNOFF PASS for th_core, th_inbuf and th_outbuf, and SIGNOFF OPEN for the whole IP on nothing but the rows of `signoff/pending` (the pedestal, unmet and out of reach with its three records, and the collector fault as a listed miss). `make test` took 5108 s on 8 cores: 129 s of unit tests, 3372 s and 1081 s in the whole IP's specification check and faults, 165 s and 160 s in the core's, 124 s in th_inbuf's and 19 s in th_outbuf's specification check. That is 3308 s over the 30-minute aim, inside the 120-minute limit. The circuit and benches are those of commit a510bfa, whose run took 2482 s, and every stage, the unchanged unit tests included, took 1.5 to 2.3 times as long as there, which points to the machine rather than to the work. Where the system Python refuses a plain `pip install` (pip prints its PEP 668 note into the log), `.ci/run` installs again with `--break-system-packages`. In the run of a510bfa the whole IP's benches held the cores for about 10,200 s of ngspice runs (summed from the run folders' times) beside the model bench, whose three corners run their block runs three at a time, so the specification check is bound by the work and not by the order in which signoff starts the benches: the 30 mismatch samples of the pedestal took 2014 s, the stress bench 1887 s (and the collector fault reruns it at its six supply and corner points), the Nyquist record 1364 s, the droop bench 1276 s and the 10.9 MHz record 1037 s. The two records run at a 20 ps step. The time has not been brought back under the aim; the records' saved waveforms (each run writes about 150 MB of text for the post) and the stress bench's step are the next places to look. The commit that records this run changes only the README and the design notes.
 
 ## Tools
 

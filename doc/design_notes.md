@@ -302,7 +302,7 @@ These were seen in the corner runs of the circuit as it stands (th_inbuf, th_cor
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale reversal with a 50 ps edge that arrives at the end of a hold takes Q5 to 1.548 V at the fast corner at -40 C and 3.5 V (droop bench, `make corners` on the three extracted blocks), 48 mV past the 1.5 V rating for about 30 ps. The same bench with th_inbuf and th_outbuf as schematics read 1.560 V, so the extraction does not cause it; on the core before the watchdog it read 1.50 V. That edge slews 10 V/ns a side, where a full-scale 47 MHz sine slews 0.15 V/ns. The vce row, judged in steady clocked operation, reads at most 1.25 V.
-- CI's `make test` took 2482 s on the present circuit (commit a510bfa, clean clone, empty HOME, nothing else running; 2360 s at fa4b011, which changes only docs, and 2146 s for the same circuit at 975a603), over its 30-minute aim. The whole IP's specification check, 1467 s of it, is bound by the work of its benches (about 10,200 s of ngspice runs beside the model bench's block runs, on 8 cores) rather than by the order in which signoff starts them; the pedestal's 30 mismatch samples, the stress bench and the two 64-sample records are the largest parts, and each record run writes about 150 MB of waveforms for its post.
+- CI's `make test` took 5108 s at commit 12a61e0 (clean clone, empty HOME), over its 30-minute aim. The circuit and benches are those of commit a510bfa, which took 2482 s, and every stage of the later run took 1.5 to 2.3 times as long, the unchanged unit tests included (129 s against 72 s), which points to the machine rather than to the benches. The whole IP's specification check is bound by the work of its benches (about 10,200 s of ngspice runs beside the model bench's block runs in the run of a510bfa, on 8 cores) rather than by the order in which signoff starts them; the pedestal's 30 mismatch samples, the stress bench and the two 64-sample records are the largest parts, and each record run writes about 150 MB of waveforms for its post.
 - After a clock stopped in hold for 40 ns restarts, the first sample lies 0.43 to 0.71 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level, `make corners` on the three extracted blocks). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
 - With fast transistors at -40 C and 3.5 V the watchdog fires sooner than at the fast corner, and a 50 MS/s clock at 50 % duty fails there, because the watchdog ends each 10 ns hold before CLK rises. The IP is clocked at 100 MS/s.
 - At twice full scale the off switch junctions come 34 mV forward at the fast corner (stress bench, over-range figures, `make corners` on the three extracted blocks; 16 mV before the buffers were drawn). An input clamp is a known later addition.
