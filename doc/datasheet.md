@@ -19,7 +19,7 @@ The input buffer presents the bases of its input pair, and you can drive it from
 
 ## Using the track-and-hold
 
-The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.7 ns of the rising CLK edge (3.66 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.15 to 0.26 ns (`make corners`). After a 1 us supply ramp, the reference settles within 0.17 us of the supply passing 95 % at the three corners, and within 0.28 us with slow transistors at 3.1 V and 125 C (`make crossings`). A faster supply ramp takes longer.
+The IP tracks while CLK is high and holds while CLK is low. A full-scale step is acquired to 0.5 mV within 3.7 ns of the rising CLK edge (3.66 ns at the slow corner), so the 5 ns track phase at 100 MS/s leaves margin. The testbenches read the held output 4.5 ns after the falling CLK edge, and the held samples lag the input by 0.15 to 0.26 ns (`make corners`). After a 1 us supply ramp, the reference settles within 0.17 us of the supply passing 95 % at the three corners (`signoff sim startup`), and within 0.28 us with slow transistors at 3.1 V and 125 C (`make crossings`), both with th_bias as a schematic. A faster supply ramp takes longer.
 
 A held value cannot be kept indefinitely. The hold nodes droop by the output followers' base current, and a long enough hold would take the switch device Q5 past the 1.5 V rating of npn13G2. The clock shifter therefore holds a watchdog. When CLK stays low for longer than its firing time, it puts the switch back into track, and the next CLK high releases it, so the first hold after a restart is a normal one. The figures below come from `make corners` (extracted); the first sample is read with a full-scale input held at a fixed level.
 

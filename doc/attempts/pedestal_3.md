@@ -14,4 +14,4 @@ The differential step does not come from the common-mode step. It appears 0.10 t
 
 ## Floor
 
-The kit draws every npn13G2 instance's emitter area with a 10 % sigma whatever its Nx. Each Nx=1 Q5 unit moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, tt, schematic core), through its base-emitter depletion charge over the 1.55 V B5 step, which keeps the off Q5 reverse biased at -40 C. N units a side therefore give 0.33 x sqrt(2N) mV of sigma. Acquisition within 4 ns at every corner needs N of at least 4: one and two units acquire in 11.7 and 6.8 ns at tt, and three in 4.46 ns at the fast corner. Four units give 0.93 mV of sigma, 2.8 mV at 3 sigma, from Q5 alone, against the 2 mV limit. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom. The best figure, on the present circuit, stands in `signoff/pending`.
+The kit draws every npn13G2 instance's emitter area with a 10 % sigma whatever its Nx. Each Nx=1 Q5 unit moves the pedestal by 0.33 mV for 10 % of its area (`make pedestal-budget`, tt, schematic core), through its base-emitter depletion charge over the 1.55 V B5 step, which keeps the off Q5 reverse biased at -40 C. N units a side therefore give 0.33 x sqrt(2N) mV of sigma. Acquisition within 4 ns at every corner needs N of at least 4: one and two units acquire in 11.7 and 6.8 ns at tt, and three in 4.46 ns at the fast corner (acquire bench, schematic circuit). Four units give 0.93 mV of sigma, 2.8 mV at 3 sigma, from Q5 alone, against the 2 mV limit. A cascode between Q6 and B5 would shield B5 from the HOLD edge, but at 3.1 V B5 falls to about 0.7 V in hold and leaves the cascode no headroom (the run behind this level is not recorded). The best figure, on the present circuit, stands in `signoff/pending`.
