@@ -74,7 +74,7 @@ An early loop-gain probe in the bias_loop bench had the sign of the current-inje
 
 ## Pedestal mismatch far over its limit
 
-The 30-sample mismatch run of the pedestal bench gives a sigma of 2.54 mV at tt (29 samples ran), 2.59 mV at slow and 2.44 mV at fast, so mean plus 3 sigma is about 8.6 mV against 2 mV. At the hold edge B5 falls by 1.55 V, and both Q5's base-emitter capacitance and the opposite side's replica strings couple that step into the hold node, about 50 mV of common-mode pedestal per side with the Nx=8 Q5. The kit draws the area of every npn13G2 instance with a 10 % sigma, whatever its size, so a single Q5 turns a tenth of its share into a differential step. A second attempt split each Q5 into eight Nx=1 devices, which gave independent draws, and added a seventh Nx=3 replica string to keep the null (92.8 dB at tt). The sigma fell to 1.46 mV at tt (21 samples), but the operating point then failed at 125 C in every bench. That was before the pseudo-transient operating point below, and the single Nx=8 device was restored. The row stays open.
+With a single Nx=8 Q5 a side, the pedestal's mean plus 3 sigma came to about four times its limit over the 30 mismatch samples. The cause is the kit's mismatch model, which draws the area of every npn13G2 instance with a 10 % sigma whatever its size, so a single Q5 turns a tenth of its base-emitter coupling into a differential step. The fix is a Q5 of unit devices, whose draws average. `doc/attempts/pedestal_1.md` gives the figures of both runs and why the first unit split was not kept.
 
 ## Acquisition over 4 ns at the slow corner
 
@@ -161,7 +161,7 @@ In the first 30-sample feedthrough run at slow, one sample read the SAMP sink's 
 
 ## Pedestal mismatch
 
-On the extracted core the 30-sample run of `make mc` gives a sigma of 1.15 mV at tt (mean -0.19 mV), 1.07 mV at slow and 1.16 mV at fast, so mean minus 3 sigma reaches -3.65 mV against 2 mV. All 90 samples ran. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. With the watchdog in th_clkshift, whose instances come before the core in the netlist and so change the draws of every later instance, the same run reads sigmas of 1.35, 1.22 and 1.39 mV and means of -0.27, -0.22 and -0.26 mV, so mean minus 3 sigma reaches -4.44 mV at fast, while the nominal pedestal at tt moved by 3 uV. `make pedestal-budget` on the present core accounts for 1.16 mV of it at tt (below), so about 0.7 mV in root sum of squares is not traced to a device group. R_X, new on this core, has no group in the budget.
+The 30-sample run of `make mc` on the extracted core of attempt 2 is given in `doc/attempts/pedestal_2.md`. The same run on the core before its trim string read 1.41, 1.32 and 1.40 mV. Its added instances draw the later samples differently, and the two runs show the spread of a sigma taken from 30 samples. On the redrawn replica array of the present core (five strings a side, R_X and the crossed straps, with the clock shifter's 2 um loads) the same run reads sigmas of 1.37, 1.22 and 1.37 mV and means within 0.06 mV of zero, so mean minus 3 sigma reaches -4.18 mV at fast. With the watchdog in th_clkshift, whose instances come before the core in the netlist and so change the draws of every later instance, the same run reads sigmas of 1.35, 1.22 and 1.39 mV and means of -0.27, -0.22 and -0.26 mV, so mean minus 3 sigma reaches -4.44 mV at fast, while the nominal pedestal at tt moved by 3 uV. `make pedestal-budget` on the present core accounts for 1.16 mV of it at tt (below), so about 0.7 mV in root sum of squares is not traced to a device group. R_X, new on this core, has no group in the budget.
 
 The hold edge itself sets most of it. At tt the hold node rises about 77 mV in common mode at the hold edge, because SAMP falls before HOLD has turned Q6 on, the shared tail follows SAMP down by about 0.4 V and loses headroom, and Q5's emitter current decays while B5 is still high. `make pedestal-budget` perturbs one device group at a time by the kit's own mismatch sigma (tt, schematic core) and gives this budget for the present core:
 
@@ -302,7 +302,7 @@ These were seen in the corner runs of the circuit as it stands (th_inbuf, th_cor
 - The replica mid-nodes take their DC level from junction and collector-substrate leakage. Settled at the slow corner, the five junctions of a string sit at 0.55, 0.54, 0.46, -0.05 and -0.60 V in hold (the model's hold run on attempt 3 of the replica null), so the first junction keeps about 0.35 V to conduction against the plan's 0.45 V. The strings' feedthrough cancellation is tuned at that settled state.
 - The smallest sink headroom is 0.22 V at the slow corner and 3.1 V (the plan asks 0.25 V).
 - A full-scale reversal with a 50 ps edge that arrives at the end of a hold takes Q5 to 1.548 V at the fast corner at -40 C and 3.5 V (droop bench, `make corners` on the three extracted blocks), 48 mV past the 1.5 V rating for about 30 ps. The same bench with th_inbuf and th_outbuf as schematics read 1.560 V, so the extraction does not cause it; on the core before the watchdog it read 1.50 V. That edge slews 10 V/ns a side, where a full-scale 47 MHz sine slews 0.15 V/ns. The vce row, judged in steady clocked operation, reads at most 1.25 V.
-- CI's `make test` took 5108 s at commit 12a61e0 (clean clone, empty HOME), over its 30-minute aim. The circuit and benches are those of commit a510bfa, which took 2482 s, and every stage of the later run took 1.5 to 2.3 times as long, the unchanged unit tests included (129 s against 72 s), which points to the machine rather than to the benches. The whole IP's specification check is bound by the work of its benches (about 10,200 s of ngspice runs beside the model bench's block runs in the run of a510bfa, on 8 cores) rather than by the order in which signoff starts them; the pedestal's 30 mismatch samples, the stress bench and the two 64-sample records are the largest parts, and each record run writes about 150 MB of waveforms for its post.
+- CI's `make test` took 5108 s at commit 12a61e0, over its 30-minute aim. The README ("Set-up and use") gives the time of each stage and where the whole IP's specification check spends it.
 - After a clock stopped in hold for 40 ns restarts, the first sample lies 0.43 to 0.71 mV from the sample taken at the stop (watchdog bench, full-scale input held at a fixed level, `make corners` on the three extracted blocks). On a copy of the cells with the schematic core, a 40 ns stop with the watchdog off left +0.2 to +0.4 mV and a 40 ns stop in track -0.3 to -0.4 mV, so a long track by itself accounts for about half of it, through the slow settling of NB after a change of the clock's duty.
 - With fast transistors at -40 C and 3.5 V the watchdog fires sooner than at the fast corner, and a 50 MS/s clock at 50 % duty fails there, because the watchdog ends each 10 ns hold before CLK rises. The IP is clocked at 100 MS/s.
 - At twice full scale the off switch junctions come 34 mV forward at the fast corner (stress bench, over-range figures, `make corners` on the three extracted blocks; 16 mV before the buffers were drawn). An input clamp is a known later addition.
